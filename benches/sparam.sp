@@ -1,0 +1,74 @@
+dinsplit S-parameters in every state but off
+.include spice/dinsplit.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include benches/states.inc
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+iref vdd iref 100u
+
+* ports
+v1 p1 0 dc 0 ac 1 portnum 1 z0 50
+v2 p2 0 dc 0 ac 0 portnum 2 z0 50
+v3 p3 0 dc 0 ac 0 portnum 3 z0 50
+
+xdut p1 p2 p3 vdd vddl 0 iref fwd_a rev_a fwd_b rev_b sw_a sw_b det_p det_n det_hi dinsplit
+
+.control
+set num_threads=1
+compose fav values 0 1 1 0 0 0 0
+compose rav values 0 0 0 0 1 1 0
+compose fbv values 0 1 0 1 0 0 0
+compose rbv values 0 0 0 0 1 0 1
+compose sav values 0 1 1 0 1 1 0
+compose sbv values 0 1 0 1 1 0 1
+let gain = 1000
+let isolation = 1000
+let loss = 1000
+
+* states 1 to 6; return loss counts from 3 GHz, the third point on
+let k = 1
+while k < 7
+  let x = fav[k]
+  alterparam fa = $&x
+  let x = rav[k]
+  alterparam ra = $&x
+  let x = fbv[k]
+  alterparam fb = $&x
+  let x = rbv[k]
+  alterparam rb = $&x
+  let x = sav[k]
+  alterparam sa = $&x
+  let x = sbv[k]
+  alterparam sb = $&x
+  reset
+  sp lin 29 2e9 16e9
+  if fav[k] > 0
+    let gain = min(gain, vecmin(db(s_2_1)))
+  end
+  if fbv[k] > 0
+    let gain = min(gain, vecmin(db(s_3_1)))
+  end
+  if rav[k] > 0
+    let gain = min(gain, vecmin(db(s_1_2)))
+  end
+  if rbv[k] > 0
+    let gain = min(gain, vecmin(db(s_1_3)))
+  end
+  if sav[k] + sbv[k] < 2
+    let isolation = min(isolation, -max(vecmax(db(s_2_3)), vecmax(db(s_3_2))))
+  end
+  let loss = min(loss, -vecmax(db(s_1_1[2,28])))
+  let loss = min(loss, -vecmax(db(s_2_2[2,28])))
+  let loss = min(loss, -vecmax(db(s_3_3[2,28])))
+  echo "state $&k: gain $&gain isolation $&isolation return loss $&loss"
+  let k = k + 1
+end
+
+let gain_min_db = gain
+let isolation_min_db = isolation
+let return_loss_min_db = loss
+print gain_min_db isolation_min_db return_loss_min_db
+.endc
+.end

@@ -1,0 +1,84 @@
+* Dinsplit top level: lines, feeds, terminations, port blocks and the leaf cells
+
+.include ind.spice
+
+* Line feed from vdd at the termination end. The small inductor next to the
+* line resonates with its own ends above 40 GHz; the large one is damped by
+* its parallel resistor, so the feed stays above 100 ohm from 2 to 16 GHz.
+.subckt feed line vdd vss
+xsmall line mid ind L=0.3n
+xlarge mid vdd ind L=8n
+xdamp mid vdd vss rppd w=2e-6 l=1.5e-6 b=0
+.ends feed
+
+* Line termination, AC-coupled so the line keeps its DC level
+.subckt term line vss
+xrt line mid vss rppd w=4e-6 l=0.72e-6 b=0
+xct mid vss cap_cmim w=82e-6 l=82e-6
+.ends term
+
+* Port DC block, 10 pF
+.subckt port_block a b
+xcb a b cap_cmim w=82e-6 l=82e-6
+.ends port_block
+
+.subckt dinsplit p1 p2 p3 vdd vddl vss iref fwd_a rev_a fwd_b rev_b sw_a sw_b det_p det_n det_hi
+
+* bias and drivers
+xbias iref vdd vbce vcas vbdet vss bias
+xcas_a fwd_a rev_a vddl vcas vcf_a vcr_a vss cas_driver
+xcas_b fwd_b rev_b vddl vcas vcf_b vcr_b vss cas_driver
+xsw_a sw_a vddl vdd swg_a swbg_a vss sw_driver
+xsw_b sw_b vddl vdd swg_b swbg_b vss sw_driver
+
+* common line, P1 at the section-1 end
+xblock_1 p1 c0 port_block
+xlc0 c0 c1 ind L={line_l/2}
+xlc1 c1 c2 ind L={line_l}
+xlc2 c2 c3 ind L={line_l/2}
+xtc c3 vss term
+xfc c3 vdd vss feed
+
+* path A line, P2 at the section-2 end
+xta a3 vss term
+xfa a3 vdd vss feed
+xla0 a3 a1 ind L={line_l/2}
+xla1 a1 a2 ind L={line_l}
+xla2 a2 a0 ind L={line_l/2}
+xblock_a a0 as port_block
+xswitch_a p2 as swg_a swbg_a vss sw_pair
+
+* path B line, P3 at the section-2 end
+xtb b3 vss term
+xfb b3 vdd vss feed
+xlb0 b3 b1 ind L={line_l/2}
+xlb1 b1 b2 ind L={line_l}
+xlb2 b2 b0 ind L={line_l/2}
+xblock_b b0 bs port_block
+xswitch_b p3 bs swg_b swbg_b vss sw_pair
+
+* sections
+xcore_a1 c1 a1 vcf_a vcr_a vbce vss bda_core
+xcore_a2 c2 a2 vcf_a vcr_a vbce vss bda_core
+xcore_b1 c1 b1 vcf_b vcr_b vbce vss bda_core
+xcore_b2 c2 b2 vcf_b vcr_b vbce vss bda_core
+
+* Path taps carry one section against two on the common line, so each is
+* padded to the common tap's capacitance to keep the phase velocities equal.
+xpad_a1 a1 vss cap_cmim w=8.7e-6 l=8.7e-6
+xpad_a2 a2 vss cap_cmim w=8.7e-6 l=8.7e-6
+xpad_b1 b1 vss cap_cmim w=8.7e-6 l=8.7e-6
+xpad_b2 b2 vss cap_cmim w=8.7e-6 l=8.7e-6
+
+* detector on P1
+xdet p1 vdd vddl vbdet det_p det_n det_hi vss detector
+
+* Damped decoupling. The series resistors match the package's 1 nH against
+* the array, so a supply kick decays in one cycle instead of ringing.
+xdvdd vdd dvdd cap_cmim w=180e-6 l=180e-6
+xrvdd dvdd vss vss rppd w=20e-6 l=0.2e-6 b=0
+xdvddl vddl dvddl cap_cmim w=120e-6 l=120e-6
+xrvddl dvddl vss vss rppd w=10e-6 l=0.15e-6 b=0
+.ends dinsplit
+
+.param line_l=0.57n

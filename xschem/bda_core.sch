@@ -1,0 +1,117 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bda_core: one section, forward and reverse cascode pairs} -560 -520 0 0 0.4 0.4 {}
+T {forward: pc -> C1F -> Q1 -> Q2 -> pi} -560 -470 0 0 0.25 0.25 {}
+T {reverse: pi -> C1R -> Q4 -> Q3 -> pc} -560 -440 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -540 -360 0 0 {name=p1 lab=pc sim_pinnumber=1}
+C {devices/iopin.sym} -540 -330 0 0 {name=p2 lab=pi sim_pinnumber=2}
+C {devices/ipin.sym} -540 -300 0 0 {name=p3 lab=vcf sim_pinnumber=3}
+C {devices/ipin.sym} -540 -270 0 0 {name=p4 lab=vcr sim_pinnumber=4}
+C {devices/ipin.sym} -540 -240 0 0 {name=p5 lab=vbce sim_pinnumber=5}
+C {devices/iopin.sym} -540 -210 0 0 {name=p6 lab=vss sim_pinnumber=6}
+
+T {forward CE} -60 60 0 0 0.3 0.3 {}
+T {16 separate Nx=1: RE 1.8 ohm in parallel,
+knee 36 mA, and each draws its own
+mismatch, so the group averages to 2.5%} -60 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=xf}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=bf}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+
+T {forward cascode} -60 -260 0 0 0.3 0.3 {}
+T {4 x Nx=1 at 1 mA each: every instance
+adds about 8 fF of collector and substrate
+capacitance to the line, so no more than the
+current needs} -60 -235 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 -160 0 0 {name=Q2[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 -190 0 1 {name=l5 lab=pi}
+C {devices/lab_pin.sym} -20 -160 0 0 {name=l6 lab=cbf}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l7 lab=xf}
+C {devices/lab_pin.sym} 20 -160 0 1 {name=l8 lab=vss}
+
+T {reverse CE} 540 60 0 0 0.3 0.3 {}
+T {mirror of Q1} 540 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q4[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 lab=xr}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=br}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
+
+T {reverse cascode} 540 -260 0 0 0.3 0.3 {}
+T {mirror of Q2} 540 -235 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 -160 0 0 {name=Q3[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 -190 0 1 {name=l13 lab=pc}
+C {devices/lab_pin.sym} 580 -160 0 0 {name=l14 lab=cbr}
+C {devices/lab_pin.sym} 620 -130 0 1 {name=l15 lab=xr}
+C {devices/lab_pin.sym} 620 -160 0 1 {name=l16 lab=vss}
+
+T {line coupling} -300 60 0 0 0.3 0.3 {}
+T {200 fF against the CE's 160 fF input:
+0.55 of the line voltage reaches the base,
+and the tap stays near 110 fF in every state} -300 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=C1F model=cap_cmim w=11.5e-6 l=11.5e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} -200 -30 0 0 {name=l17 lab=pc}
+C {devices/lab_pin.sym} -200 30 0 0 {name=l18 lab=bf}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1R model=cap_cmim w=11.5e-6 l=11.5e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=l19 lab=pi}
+C {devices/lab_pin.sym} 400 30 0 0 {name=l20 lab=br}
+
+T {base feeds} -300 200 0 0 0.3 0.3 {}
+T {2 kohm: 10 mV of IB drop, above 1/wC of
+the base at 2 GHz, and it limits the
+saturated idle CE to about 50 uA} -300 225 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 300 0 0 {name=RBF w=0.5e-6 l=3.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -100 270 0 0 {name=l21 lab=vbce}
+C {devices/lab_pin.sym} -100 330 0 0 {name=l22 lab=bf}
+C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=RBR w=0.5e-6 l=3.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 100 270 0 0 {name=l23 lab=vbce}
+C {devices/lab_pin.sym} 100 330 0 0 {name=l24 lab=br}
+
+T {cascode bases} 300 200 0 0 0.3 0.3 {}
+T {200 ohm with the 1 pF bypass: 0.2 ns,
+inside the switching budget; the 10 ohm
+damps the bypass against the base inductance} 300 225 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=RCF w=2e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 270 0 0 {name=l25 lab=vcf}
+C {devices/lab_pin.sym} 300 330 0 0 {name=l26 lab=cbf}
+C {sg13g2_pr/cap_cmim.sym} 380 300 0 0 {name=CBF model=cap_cmim w=25.8e-6 l=25.8e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 380 270 0 0 {name=l27 lab=cbf}
+C {devices/lab_pin.sym} 380 330 0 0 {name=l28 lab=dbf}
+C {sg13g2_pr/rppd.sym} 460 300 0 0 {name=RDF w=10e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 460 270 0 0 {name=l29 lab=dbf}
+C {devices/lab_pin.sym} 460 330 0 0 {name=l30 lab=vss}
+C {sg13g2_pr/rppd.sym} 560 300 0 0 {name=RCR w=2e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 560 270 0 0 {name=l31 lab=vcr}
+C {devices/lab_pin.sym} 560 330 0 0 {name=l32 lab=cbr}
+C {sg13g2_pr/cap_cmim.sym} 640 300 0 0 {name=CBR model=cap_cmim w=25.8e-6 l=25.8e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 640 270 0 0 {name=l33 lab=cbr}
+C {devices/lab_pin.sym} 640 330 0 0 {name=l34 lab=dbr}
+C {sg13g2_pr/rppd.sym} 720 300 0 0 {name=RDR w=10e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 720 270 0 0 {name=l35 lab=dbr}
+C {devices/lab_pin.sym} 720 330 0 0 {name=l36 lab=vss}
+
+T {wire loads, until drawn} 800 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 800 300 0 0 {name=CW1 model=cparasitic C=8f spiceprefix=X}
+C {devices/lab_pin.sym} 800 270 0 0 {name=l37 lab=pc}
+C {devices/lab_pin.sym} 800 330 0 0 {name=l38 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 860 300 0 0 {name=CW2 model=cparasitic C=8f spiceprefix=X}
+C {devices/lab_pin.sym} 860 270 0 0 {name=l39 lab=pi}
+C {devices/lab_pin.sym} 860 330 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 920 300 0 0 {name=CW3 model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 920 270 0 0 {name=l41 lab=bf}
+C {devices/lab_pin.sym} 920 330 0 0 {name=l42 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 980 300 0 0 {name=CW4 model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 980 270 0 0 {name=l43 lab=br}
+C {devices/lab_pin.sym} 980 330 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 300 0 0 {name=CW5 model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 1040 270 0 0 {name=l45 lab=xf}
+C {devices/lab_pin.sym} 1040 330 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 300 0 0 {name=CW6 model=cparasitic C=4f spiceprefix=X}
+C {devices/lab_pin.sym} 1100 270 0 0 {name=l47 lab=xr}
+C {devices/lab_pin.sym} 1100 330 0 0 {name=l48 lab=vss}
