@@ -6,11 +6,13 @@ CELLS := bda_core sw_pair cas_driver sw_driver bias detector
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/dinsplit.toml
 
-.PHONY: all netlists function check signoff tests clean
+.PHONY: all netlists rtl function check signoff tests clean
 
-all: netlists
+all: netlists rtl
 
 netlists: $(NETLISTS)
+
+rtl: build/rtl/dinsplit_ctrl.vvp
 
 # xschem quits with no netlist when HOME has no .xschem, and runs started
 # together can cut a netlist short unless the undo buffer stays in memory.
@@ -20,13 +22,18 @@ build/netlists/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-function: netlists
+# the logic for co-simulation in ngspice
+build/rtl/dinsplit_ctrl.vvp: rtl/dinsplit_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s dinsplit_ctrl_cosim -o $@ $<
+
+function: netlists rtl
 	signoff sim $(CONFIG) function --corner tt
 
 tests:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists rtl
 	signoff run $(CONFIG)
 
 check: netlists tests signoff

@@ -7,8 +7,8 @@
 * its parallel resistor, so the feed stays above 100 ohm from 2 to 16 GHz.
 .subckt feed line vdd vss
 xsmall line mid ind L=0.3n
-xlarge mid vdd ind L=8n
-xdamp mid vdd vss rppd w=2e-6 l=1.5e-6 b=0
+xlarge mid vdd ind L=10n
+xdamp mid vdd vss rppd w=2e-6 l=2.2e-6 b=0
 .ends feed
 
 * Line termination, AC-coupled so the line keeps its DC level

@@ -63,13 +63,13 @@ C {devices/lab_pin.sym} 400 -30 0 0 {name=l19 lab=pi}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l20 lab=br}
 
 T {base feeds} -300 200 0 0 0.3 0.3 {}
-T {2 kohm: 10 mV of IB drop, above 1/wC of
-the base at 2 GHz, and it limits the
-saturated idle CE to about 50 uA} -300 225 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 300 0 0 {name=RBF w=0.5e-6 l=3.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {500 ohm: the base recovers in 0.2 ns from
+the kick of its own collector when the cascode
+turns on; costs 0.8 dB of divider at 2 GHz} -300 225 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 300 0 0 {name=RBF w=1e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -100 270 0 0 {name=l21 lab=vbce}
 C {devices/lab_pin.sym} -100 330 0 0 {name=l22 lab=bf}
-C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=RBR w=0.5e-6 l=3.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=RBR w=1e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 100 270 0 0 {name=l23 lab=vbce}
 C {devices/lab_pin.sym} 100 330 0 0 {name=l24 lab=br}
 

@@ -1,0 +1,129 @@
+"""State errors, the smallest enabled gain and the worst power of the function bench."""
+
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+CARRIER = 10e9
+SOURCE = 0.0632  # open-circuit amplitude behind 50 ohm
+
+# controls fwd_a rev_a fwd_b rev_b sw_a sw_b of each state
+STATES = {
+    (0, 0, 0, 0, 0, 0): "OFF",
+    (1, 0, 1, 0, 1, 1): "DIV_DUAL",
+    (1, 0, 0, 0, 1, 0): "DIV_P2",
+    (0, 0, 1, 0, 0, 1): "DIV_P3",
+    (0, 1, 0, 1, 1, 1): "CMB_DUAL",
+    (0, 1, 0, 0, 1, 0): "CMB_P2",
+    (0, 0, 0, 1, 0, 1): "CMB_P3",
+}
+CONTROLS = ["v(fwd_a)", "v(rev_a)", "v(fwd_b)", "v(rev_b)", "v(sw_a)", "v(sw_b)"]
+
+# The state expected in each window (start, stop), and the port that carries the tone.
+# The decoder applies modes at 17.5, 27.5 and 37.5 ns; each self-test applies its seven
+# states two clocks apart from 47.5 and 127.5 ns and returns to OFF with done.
+SELF_TEST = ["OFF", "DIV_DUAL", "DIV_P2", "DIV_P3", "CMB_DUAL", "CMB_P2", "CMB_P3"]
+WINDOWS = [(7.5e-9, 17.5e-9, "OFF", "p1"), (17.5e-9, 27.5e-9, "DIV_DUAL", "p1"),
+           (27.5e-9, 37.5e-9, "DIV_P2", "p1"), (37.5e-9, 47.5e-9, "DIV_P3", "p1")]
+WINDOWS += [(47.5e-9 + 10e-9 * k, 57.5e-9 + 10e-9 * k, state, "p2") for k, state in enumerate(SELF_TEST)]
+WINDOWS += [(127.5e-9 + 10e-9 * k, 137.5e-9 + 10e-9 * k, state, "p3") for k, state in enumerate(SELF_TEST)]
+
+# done and pass are read just before each test ends or is left
+VERDICTS = [119e-9, 199e-9]
+
+ENABLED_DB = 4.0
+DISABLED_DB = -20.0
+SETTLED_DB = 1.0
+
+
+def outputs(state, source):
+    """Each port that the tone can reach in this state, and whether the path to it is enabled."""
+    fwd_a, rev_a, fwd_b, rev_b, sw_a, sw_b = next(key for key, name in STATES.items() if name == state)
+    if source == "p1":
+        return {"p2": bool(fwd_a and sw_a), "p3": bool(fwd_b and sw_b)}
+    if source == "p2":
+        return {"p1": bool(rev_a and sw_a)}
+    return {"p1": bool(rev_b and sw_b)}
+
+
+def state_at(controls, vddl, index):
+    key = tuple(int(column[index] > vddl[index] / 2) for column in controls)
+    return STATES.get(key, "illegal")
+
+
+def gain_db(time, value, start, stop):
+    amplitude = abs(measure.tone(time, value, CARRIER, start, stop))
+    return 20 * math.log10(max(2 * amplitude / SOURCE, 1e-30))
+
+
+def smallest(gains):
+    """The smallest enabled gain."""
+    if not gains:
+        raise measure.MeasureError("no enabled output was measured")
+    return min(gains)
+
+
+def largest(powers):
+    """The worst power."""
+    if not powers:
+        raise measure.MeasureError("no power was measured")
+    return max(powers)
+
+
+def evaluate(time, waves):
+    controls = [waves[name] for name in CONTROLS]
+    vddl = waves["v(vddl)"]
+    errors, gains, powers = 0, [], []
+    for start, stop, expected, source in WINDOWS:
+        middle = np.searchsorted(time, stop - 1e-9)
+        state = state_at(controls, vddl, middle)
+        if state != expected:
+            print(f"{start * 1e9:.1f} ns: state {state}, expected {expected}")
+            errors += 1
+            continue
+        for port, enabled in outputs(state, source).items():
+            value = waves[f"v({port})"]
+            gain = gain_db(time, value, stop - 2e-9, stop)
+            earlier = gain_db(time, value, stop - 4e-9, stop - 2e-9)
+            print(f"{start * 1e9:.1f} ns {state}, tone at {source}: {port} {gain:.2f} dB ({'enabled' if enabled else 'off'})")
+            if enabled:
+                gains.append(gain)
+                if gain < ENABLED_DB or abs(gain - earlier) > SETTLED_DB:
+                    errors += 1
+            elif gain > DISABLED_DB:
+                errors += 1
+        window = (time >= stop - 4e-9) & (time < stop)
+        power = np.mean(waves["v(vdd)"][window] * waves["supply_current"][window]
+                        + vddl[window] * waves["logic_current"][window])
+        powers.append(power * 1e3)
+    for moment in VERDICTS:
+        index = np.searchsorted(time, moment)
+        done = waves["v(done)"][index] > vddl[index] / 2
+        passed = waves["v(pass)"][index] > vddl[index] / 2
+        print(f"self-test at {moment * 1e9:.0f} ns: done {int(done)}, pass {int(passed)}")
+        if not (done and passed):
+            errors += 1
+    return errors, smallest(gains), largest(powers)
+
+
+NAMES = ["v(p1)", "v(p2)", "v(p3)", "v(vdd)", "v(vddl)", "supply_current", "logic_current",
+         *CONTROLS, "v(done)", "v(pass)", "v(det_hi)"]
+
+
+def main(folder):
+    time, columns = measure.read_wrdata(folder / "function.dat", NAMES)
+    errors, gain, power = evaluate(time, dict(zip(NAMES, columns)))
+    print(f"state_errors = {errors}")
+    print(f"gain_min_db = {gain:.3f}")
+    print(f"power_mw = {power:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except measure.MeasureError as error:
+        measure.fail(str(error))

@@ -1,0 +1,131 @@
+"""Measurements on transient waveforms written by the benches with wrdata."""
+
+import math
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or not rows:
+        raise MeasureError(f"{path} holds no data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} has a line that is not numbers: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[1] if data.ndim == 2 else 0} columns under {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)} (has {', '.join(header)})")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return time, [columns[name.lower()] for name in names]
+
+
+def uniform(time, value, start, stop, step):
+    """The waveform resampled on a uniform grid from start to stop."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    grid = np.arange(start, stop, step)
+    return grid, np.interp(grid, time, value)
+
+
+def tone(time, value, frequency, start, stop, points_per_period=40):
+    """Complex amplitude of one tone over a window of whole periods."""
+    periods = math.floor((stop - start) * frequency + 1e-9)
+    if periods < 1:
+        raise MeasureError(f"window of {stop - start:g} s is shorter than one period at {frequency:g} Hz")
+    stop = start + periods / frequency
+    step = 1 / (frequency * points_per_period)
+    grid, samples = uniform(time, value, start, stop, step)
+    phasor = np.exp(-2j * math.pi * frequency * grid)
+    return 2 * np.mean(samples * phasor)
+
+
+def envelope(time, value, frequency, start, stop, periods=3, hop=None):
+    """Amplitude of the tone in Hann windows of a few periods: window centres and amplitudes.
+
+    The Hann weighting keeps a slow baseband step on the port (the line's DC level moving
+    when its current changes) out of the tone's amplitude.
+    """
+    span = periods / frequency
+    hop = hop or 0.5 / frequency
+    points = 40 * periods
+    weights = np.hanning(points + 2)[1:-1]
+    weights /= weights.sum()
+    offsets = (np.arange(points) + 0.5) * span / points
+    centres, amplitudes = [], []
+    edge = start
+    while edge + span <= stop + 1e-15:
+        grid = edge + offsets
+        if grid[0] < time[0] or grid[-1] > time[-1]:
+            raise MeasureError(f"window at {edge:g} s lies outside the run")
+        samples = np.interp(grid, time, value)
+        phasor = np.exp(-2j * math.pi * frequency * grid)
+        amplitudes.append(2 * abs(np.sum(weights * samples * phasor)))
+        centres.append(edge + span / 2)
+        edge += hop
+    if not amplitudes:
+        raise MeasureError("no whole window between start and stop")
+    return np.array(centres), np.array(amplitudes)
+
+
+def settle_time(time, value, frequency, edge, final_at, tolerance_db=1.0, final_window=2e-9):
+    """Time from a control edge until the tone stays within tolerance_db of its final amplitude.
+
+    The final amplitude is taken over final_window ending at final_at. A waveform
+    that is still outside the tolerance just before that window never settled,
+    which is an error, not a number.
+    """
+    final = abs(tone(time, value, frequency, final_at - final_window, final_at))
+    if final <= 0:
+        raise MeasureError("the final amplitude is zero")
+    centres, amplitudes = envelope(time, value, frequency, edge, final_at - final_window)
+    with np.errstate(divide="ignore"):
+        error = np.abs(20 * np.log10(np.maximum(amplitudes, 1e-30) / final))
+    outside = np.nonzero(error > tolerance_db)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(centres) - 1:
+        raise MeasureError(f"the tone never settles after the edge at {edge * 1e9:g} ns")
+    # The amplitude is within the tolerance from halfway between the last window that
+    # failed and the first one after it that passed.
+    return (centres[last] + centres[last + 1]) / 2 - edge
+
+
+def sidebands(time, value, carrier, offset, start, stop):
+    """Both sidebands at carrier +- offset against the carrier, in dBc: lower, upper."""
+    # A window of whole periods of the offset holds whole periods of all three tones
+    # when the carrier is a multiple of the offset.
+    periods = math.floor((stop - start) * offset + 1e-9)
+    if periods < 1:
+        raise MeasureError("the window holds no whole period of the offset")
+    stop = start + periods / offset
+    centre = abs(tone(time, value, carrier, start, stop))
+    if centre <= 0:
+        raise MeasureError("no carrier")
+    lower = abs(tone(time, value, carrier - offset, start, stop))
+    upper = abs(tone(time, value, carrier + offset, start, stop))
+    return 20 * math.log10(max(lower, 1e-30) / centre), 20 * math.log10(max(upper, 1e-30) / centre)
+
+
+def fail(message):
+    print(f"measure: {message}", file=sys.stderr)
+    sys.exit(1)

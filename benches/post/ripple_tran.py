@@ -1,0 +1,37 @@
+"""Sidebands of the 50 MHz supply ripple around the 10 GHz carrier at P2 and P3."""
+
+import os
+from pathlib import Path
+
+import measure
+
+CARRIER = 10e9
+RIPPLE = 50e6
+
+# 20 ns to settle, then four whole ripple periods
+START, STOP = 20e-9, 100e-9
+
+
+def worst(levels):
+    """The highest sideband."""
+    if not levels:
+        raise measure.MeasureError("no sideband")
+    return max(levels)
+
+
+def main(folder):
+    ports = ["v(p2)", "v(p3)"]
+    time, columns = measure.read_wrdata(folder / "ripple_tran.dat", ports)
+    levels = []
+    for port, value in zip(ports, columns):
+        lower, upper = measure.sidebands(time, value, CARRIER, RIPPLE, START, STOP)
+        print(f"sidebands at {port}: {lower:.2f} and {upper:.2f} dBc")
+        levels += [lower, upper]
+    print(f"sideband_dbc = {worst(levels):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except measure.MeasureError as error:
+        measure.fail(str(error))

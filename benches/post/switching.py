@@ -1,0 +1,47 @@
+"""Settle time of each mode change of the switching bench, and the worst."""
+
+import os
+import sys
+from pathlib import Path
+
+import measure
+
+CARRIER = 10e9
+
+# Control edge, port that carries the output after it, and what changes.
+# The final amplitude is taken over the 2 ns that end 30 ns after the edge.
+EDGES = [
+    (10e-9, "v(p2)", "OFF to DIV_DUAL"),
+    (40e-9, "v(p1)", "DIV_DUAL to CMB_DUAL"),
+    (70e-9, "v(p1)", "CMB_DUAL to CMB_P2"),
+    (100e-9, "v(p1)", "CMB_P2 to CMB_DUAL"),
+    (130e-9, "v(p2)", "CMB_DUAL to DIV_DUAL"),
+    (160e-9, "v(p2)", "DIV_DUAL to DIV_P2"),
+    (190e-9, "v(p3)", "DIV_P2 to DIV_P3"),
+    (220e-9, "v(p2)", "DIV_P3 to DIV_P2"),
+]
+
+
+def worst(times):
+    """The longest settle time."""
+    if not times:
+        raise measure.MeasureError("no settle time")
+    return max(times)
+
+
+def main(folder):
+    time, columns = measure.read_wrdata(folder / "switching.dat", ["v(p1)", "v(p2)", "v(p3)"])
+    waves = dict(zip(["v(p1)", "v(p2)", "v(p3)"], columns))
+    times = []
+    for edge, port, change in EDGES:
+        settle = measure.settle_time(time, waves[port], CARRIER, edge, edge + 30e-9)
+        print(f"settle {change} at {port}: {settle * 1e9:.3f} ns")
+        times.append(settle)
+    print(f"settle_ns = {worst(times) * 1e9:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except measure.MeasureError as error:
+        measure.fail(str(error))

@@ -1,0 +1,234 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=iref sim_pinnumber=1}
+C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=vdd sim_pinnumber=2}
+C {devices/opin.sym} 0 80 0 0 {name=p3 lab=vbce sim_pinnumber=3}
+C {devices/opin.sym} 0 120 0 0 {name=p4 lab=vcas sim_pinnumber=4}
+C {devices/opin.sym} 0 160 0 0 {name=p5 lab=vbdet sim_pinnumber=5}
+C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=vss sim_pinnumber=6}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MN0 model=sg13_hv_nmos w=10u l=1u ng=5 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {unit finger 2u/1u at 20 uA, 5 take iref} 330 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 160 0 0 {name=MN1 model=sg13_hv_nmos w=10u l=1u ng=5 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 220 130 0 1 {name=l5 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 180 160 0 0 {name=l6 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 220 190 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 160 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {100 uA into the PMOS diode} 330 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 320 0 0 {name=MN2 model=sg13_hv_nmos w=16u l=1u ng=8 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 220 290 0 1 {name=l9 sig_type=std_logic lab=vbce}
+C {devices/lab_pin.sym} 180 320 0 0 {name=l10 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 220 350 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 320 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {160 uA keeps QF on with every group active} 330 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 480 0 0 {name=MN3 model=sg13_hv_nmos w=2u l=1u ng=1 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 220 450 0 1 {name=l13 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 180 480 0 0 {name=l14 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 220 510 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 480 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {20 uA x RA puts vcas 0.4 V below vdd} 330 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 640 0 0 {name=MN4 model=sg13_hv_nmos w=6u l=1u ng=3 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 220 610 0 1 {name=l17 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 180 640 0 0 {name=l18 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 220 670 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 640 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {60 uA tail} 330 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=MN5 model=sg13_hv_nmos w=2u l=1u ng=1 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 220 770 0 1 {name=l21 sig_type=std_logic lab=follower}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l22 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 220 830 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 800 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {20 uA through RLS} 330 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 960 0 0 {name=MN6 model=sg13_hv_nmos w=2u l=1u ng=1 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 220 930 0 1 {name=l25 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 180 960 0 0 {name=l26 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 220 990 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 960 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {20 uA floor on the vcas load} 330 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP0 model=sg13_hv_pmos w=50u l=1u ng=5 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l30 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l31 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
+T {unit finger 10u/1u at 20 uA} 1030 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 160 0 0 {name=MP1 model=sg13_hv_pmos w=260u l=1u ng=26 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 920 130 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 160 0 0 {name=l34 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 920 190 0 1 {name=l35 sig_type=std_logic lab=collector}
+C {devices/lab_pin.sym} 920 160 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {500 uA for the pair plus 20 uA for RLS, wide for
+0.3 V at ss_cold} 1030 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 320 0 0 {name=MP2 model=sg13_hv_pmos w=50u l=1u ng=5 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 920 290 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 320 0 0 {name=l38 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 920 350 0 1 {name=l39 sig_type=std_logic lab=vbdet}
+C {devices/lab_pin.sym} 920 320 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {100 uA for the detector bias} 1030 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=QC model=npn13G2 Nx=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l41 sig_type=std_logic lab=collector}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l42 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l43 sig_type=std_logic lab=cascode}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {one CE cascode at 500 uA. It holds the pair at
+the CE's Vce, because near 1.6 V avalanche cuts
+the pair's base current and the section comes
+out 15% low} 1730 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 160 0 0 {name=QR1 model=npn13G2 Nx=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 130 0 1 {name=l45 sig_type=std_logic lab=cascode}
+C {devices/lab_pin.sym} 1580 160 0 0 {name=l46 sig_type=std_logic lab=base}
+C {devices/lab_pin.sym} 1620 190 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 160 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {250 uA, the CE instance's density} 1730 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 320 0 0 {name=QR2 model=npn13G2 Nx=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 290 0 1 {name=l49 sig_type=std_logic lab=cascode}
+C {devices/lab_pin.sym} 1580 320 0 0 {name=l50 sig_type=std_logic lab=base}
+C {devices/lab_pin.sym} 1620 350 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 320 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {250 uA, the CE instance's density} 1730 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 480 0 0 {name=RREF w=1e-6 l=15.25e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1600 450 0 1 {name=l53 sig_type=std_logic lab=vbce}
+C {devices/lab_pin.sym} 1600 510 0 1 {name=l54 sig_type=std_logic lab=base}
+T {4k, 8 x 500: the pair draws 1/8 of a group's
+base current} 1730 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 640 0 0 {name=CFF model=cap_cmim w=8e-6 l=8e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1600 610 0 1 {name=l55 sig_type=std_logic lab=vbce}
+C {devices/lab_pin.sym} 1600 670 0 1 {name=l56 sig_type=std_logic lab=base}
+T {96 fF lifts the pole of RREF and the pair's base
+above the helper crossover, 61 to 75 deg at
+ff_cold} 1730 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RLS w=0.5e-6 l=24e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1600 770 0 1 {name=l57 sig_type=std_logic lab=collector}
+C {devices/lab_pin.sym} 1600 830 0 1 {name=l58 sig_type=std_logic lab=follower}
+T {12.4k x 20 uA keeps QC out of saturation. The
+bias bench breaks the helper loop across it} 1730 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 960 0 0 {name=QF model=npn13G2 Nx=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 930 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 960 0 0 {name=l60 sig_type=std_logic lab=follower}
+C {devices/lab_pin.sym} 1620 990 0 1 {name=l61 sig_type=std_logic lab=vbce}
+C {devices/lab_pin.sym} 1620 960 0 1 {name=l62 sig_type=std_logic lab=vss}
+T {beta helper} 1730 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1120 0 0 {name=CC1 model=cap_cmim w=70.7e-6 l=70.7e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1600 1090 0 1 {name=l63 sig_type=std_logic lab=collector}
+C {devices/lab_pin.sym} 1600 1150 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {2 x 7.5 pF set the helper crossover near 90 MHz} 1730 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1280 0 0 {name=CC2 model=cap_cmim w=70.7e-6 l=70.7e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1600 1250 0 1 {name=l65 sig_type=std_logic lab=collector}
+C {devices/lab_pin.sym} 1600 1310 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2300 0 0 0 {name=RA w=0.5e-6 l=39.1e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 2300 -30 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2300 30 0 1 {name=l68 sig_type=std_logic lab=reference}
+T {20k} 2430 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 160 0 0 {name=RB w=0.5e-6 l=78.5e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 2300 130 0 1 {name=l69 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 2300 190 0 1 {name=l70 sig_type=std_logic lab=vss}
+T {40k} 2430 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 320 0 0 {name=RC w=0.5e-6 l=39.1e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 2300 290 0 1 {name=l71 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 2300 350 0 1 {name=l72 sig_type=std_logic lab=sense}
+T {20k, copy of RA. The bias bench breaks the vcas
+loop across it} 2430 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 480 0 0 {name=RD w=0.5e-6 l=78.5e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 2300 450 0 1 {name=l73 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 2300 510 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {40k, copy of RB} 2430 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2300 640 0 0 {name=QI1 model=npn13G2 Nx=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 610 0 1 {name=l75 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 2280 640 0 0 {name=l76 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 2320 670 0 1 {name=l77 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2320 640 0 1 {name=l78 sig_type=std_logic lab=vss}
+T {npn pair for gm at 30 uA} 2430 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2300 800 0 0 {name=QI2 model=npn13G2 Nx=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 770 0 1 {name=l79 sig_type=std_logic lab=load}
+C {devices/lab_pin.sym} 2280 800 0 0 {name=l80 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 2320 830 0 1 {name=l81 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2320 800 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 960 0 0 {name=ML1 model=sg13_hv_pmos w=15u l=1u ng=3 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 2320 930 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2280 960 0 0 {name=l84 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 2320 990 0 1 {name=l85 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 2320 960 0 1 {name=l86 sig_type=std_logic lab=vdd}
+T {diode load, 30 uA} 2430 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 1120 0 0 {name=ML2 model=sg13_hv_pmos w=15u l=1u ng=3 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 2320 1090 0 1 {name=l87 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2280 1120 0 0 {name=l88 sig_type=std_logic lab=load}
+C {devices/lab_pin.sym} 2320 1150 0 1 {name=l89 sig_type=std_logic lab=load}
+C {devices/lab_pin.sym} 2320 1120 0 1 {name=l90 sig_type=std_logic lab=vdd}
+T {diode load, 30 uA} 2430 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 480 0 0 {name=MPASS model=sg13_hv_pmos w=60u l=1u ng=12 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 920 450 0 1 {name=l91 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 480 0 0 {name=l92 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 920 510 0 1 {name=l93 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 920 480 0 1 {name=l94 sig_type=std_logic lab=vdd}
+T {4 x ML1: 120 uA nominal, 240 uA at full slew} 1030 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 1280 0 0 {name=CR1 model=cap_cmim w=73e-6 l=73e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 2300 1250 0 1 {name=l95 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 2300 1310 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {5 x 8 pF reservoir, 4 pC of driver charge dips
+vcas 0.1 V} 2430 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 1440 0 0 {name=CR2 model=cap_cmim w=73e-6 l=73e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 2300 1410 0 1 {name=l97 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 2300 1470 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2300 1600 0 0 {name=CR3 model=cap_cmim w=73e-6 l=73e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 2300 1570 0 1 {name=l99 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 2300 1630 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2300 1760 0 0 {name=CR4 model=cap_cmim w=73e-6 l=73e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 2300 1730 0 1 {name=l101 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 2300 1790 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2300 1920 0 0 {name=CR5 model=cap_cmim w=73e-6 l=73e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 2300 1890 0 1 {name=l103 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 2300 1950 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3000 0 0 0 {name=QD model=npn13G2 Nx=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -30 0 1 {name=l105 sig_type=std_logic lab=vbdet}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l106 sig_type=std_logic lab=vbdet}
+C {devices/lab_pin.sym} 3020 30 0 1 {name=l107 sig_type=std_logic lab=emitter}
+C {devices/lab_pin.sym} 3020 0 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {copied by the detector's 100 uA sinks} 3130 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 160 0 0 {name=RE w=1e-6 l=3.6e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 3000 130 0 1 {name=l109 sig_type=std_logic lab=emitter}
+C {devices/lab_pin.sym} 3000 190 0 1 {name=l110 sig_type=std_logic lab=vss}
+T {1k, as in the detector sinks} 3130 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 320 0 0 {name=CD model=cap_cmim w=26e-6 l=26e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 3000 290 0 1 {name=l111 sig_type=std_logic lab=vbdet}
+C {devices/lab_pin.sym} 3000 350 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {1 pF bypass} 3130 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 2180 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 200 2150 0 1 {name=l113 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 200 2210 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 2180 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 320 2150 0 1 {name=l115 sig_type=std_logic lab=collector}
+C {devices/lab_pin.sym} 320 2210 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 440 2180 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 440 2150 0 1 {name=l117 sig_type=std_logic lab=follower}
+C {devices/lab_pin.sym} 440 2210 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 560 2180 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 560 2150 0 1 {name=l119 sig_type=std_logic lab=base}
+C {devices/lab_pin.sym} 560 2210 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 680 2180 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 680 2150 0 1 {name=l121 sig_type=std_logic lab=cascode}
+C {devices/lab_pin.sym} 680 2210 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 2180 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 800 2150 0 1 {name=l123 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 800 2210 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 920 2180 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 920 2150 0 1 {name=l125 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 920 2210 0 1 {name=l126 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 2180 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1040 2150 0 1 {name=l127 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1040 2210 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1160 2180 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1160 2150 0 1 {name=l129 sig_type=std_logic lab=load}
+C {devices/lab_pin.sym} 1160 2210 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 2180 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2150 0 1 {name=l131 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1280 2210 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 2180 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1400 2150 0 1 {name=l133 sig_type=std_logic lab=emitter}
+C {devices/lab_pin.sym} 1400 2210 0 1 {name=l134 sig_type=std_logic lab=vss}
+T {estimated wire loads} 200 2100 0 0 0.2 0.2 {}
