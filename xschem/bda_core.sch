@@ -63,15 +63,30 @@ C {devices/lab_pin.sym} 400 -30 0 0 {name=l19 lab=pi}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l20 lab=br}
 
 T {base feeds} -300 200 0 0 0.3 0.3 {}
-T {500 ohm: the base recovers in 0.2 ns from
-the kick of its own collector when the cascode
-turns on; costs 0.8 dB of divider at 2 GHz} -300 225 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 300 0 0 {name=RBF w=1e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -100 270 0 0 {name=l21 lab=vbce}
-C {devices/lab_pin.sym} -100 330 0 0 {name=l22 lab=bf}
-C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=RBR w=1e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 100 270 0 0 {name=l23 lab=vbce}
-C {devices/lab_pin.sym} 100 330 0 0 {name=l24 lab=br}
+T {500 ohm from a node held by 4 pF: the base
+recovers in 0.2 ns from the kick of its own
+collector when the cascode turns on. The 100 ohm
+and 4 pF keep the shared vbce node, which the bias
+block drives from a follower, away from every
+base at RF} -300 225 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 400 0 0 {name=RBF1 w=1e-6 l=0.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -100 370 0 0 {name=l21 lab=vbce}
+C {devices/lab_pin.sym} -100 430 0 0 {name=l22 lab=mf}
+C {sg13g2_pr/rppd.sym} -40 400 0 0 {name=RBF2 w=1e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -40 370 0 0 {name=l49 lab=mf}
+C {devices/lab_pin.sym} -40 430 0 0 {name=l50 lab=bf}
+C {sg13g2_pr/cap_cmim.sym} 20 400 0 0 {name=CMF model=cap_cmim w=51.6e-6 l=51.6e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l51 lab=mf}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/rppd.sym} 100 400 0 0 {name=RBR1 w=1e-6 l=0.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 100 370 0 0 {name=l23 lab=vbce}
+C {devices/lab_pin.sym} 100 430 0 0 {name=l24 lab=mr}
+C {sg13g2_pr/rppd.sym} 160 400 0 0 {name=RBR2 w=1e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 160 370 0 0 {name=l53 lab=mr}
+C {devices/lab_pin.sym} 160 430 0 0 {name=l54 lab=br}
+C {sg13g2_pr/cap_cmim.sym} 220 400 0 0 {name=CMR model=cap_cmim w=51.6e-6 l=51.6e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 220 370 0 0 {name=l55 lab=mr}
+C {devices/lab_pin.sym} 220 430 0 0 {name=l56 lab=vss}
 
 T {cascode bases} 300 200 0 0 0.3 0.3 {}
 T {200 ohm with the 1 pF bypass: 0.2 ns,

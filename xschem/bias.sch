@@ -22,12 +22,14 @@ C {devices/lab_pin.sym} 180 160 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 160 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {100 uA into the PMOS diode} 330 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 320 0 0 {name=MN2 model=sg13_hv_nmos w=16u l=1u ng=8 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 320 0 0 {name=MN2 model=sg13_hv_nmos w=60u l=1u ng=30 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 220 290 0 1 {name=l9 sig_type=std_logic lab=vbce}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l10 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 350 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 320 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {160 uA keeps QF on with every group active} 330 290 0 0 0.2 0.2 {}
+T {600 uA: 43 ohm at vbce, so the idle CEs' base
+currents move it little, and the load's pole stays
+above the helper crossover} 330 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 480 0 0 {name=MN3 model=sg13_hv_nmos w=2u l=1u ng=1 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 220 450 0 1 {name=l13 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 180 480 0 0 {name=l14 sig_type=std_logic lab=iref}
@@ -92,10 +94,10 @@ C {devices/lab_pin.sym} 1580 320 0 0 {name=l50 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 1620 350 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 320 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {250 uA, the CE instance's density} 1730 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 480 0 0 {name=RREF w=1e-6 l=15.25e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
+C {sg13g2_pr/rppd.sym} 1600 480 0 0 {name=RREF w=1e-6 l=18.3e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1600 450 0 1 {name=l53 sig_type=std_logic lab=vbce}
 C {devices/lab_pin.sym} 1600 510 0 1 {name=l54 sig_type=std_logic lab=base}
-T {4k, 8 x 500: the pair draws 1/8 of a group's
+T {4.8k, 8 x 600: the pair draws 1/8 of a group's
 base current} 1730 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 640 0 0 {name=CFF model=cap_cmim w=8e-6 l=8e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1600 610 0 1 {name=l55 sig_type=std_logic lab=vbce}
@@ -117,10 +119,17 @@ T {beta helper} 1730 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 1120 0 0 {name=CC1 model=cap_cmim w=70.7e-6 l=70.7e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1600 1090 0 1 {name=l63 sig_type=std_logic lab=collector}
 C {devices/lab_pin.sym} 1600 1150 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {2 x 7.5 pF set the helper crossover near 90 MHz} 1730 1090 0 0 0.2 0.2 {}
+T {4 x 7.5 pF set the helper crossover near 40 MHz,
+below the pole of the sections' 4 pF base filters} 1730 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 1280 0 0 {name=CC2 model=cap_cmim w=70.7e-6 l=70.7e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1600 1250 0 1 {name=l65 sig_type=std_logic lab=collector}
 C {devices/lab_pin.sym} 1600 1310 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 1440 0 0 {name=CC3 model=cap_cmim w=70.7e-6 l=70.7e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1600 1410 0 1 {name=l201 sig_type=std_logic lab=collector}
+C {devices/lab_pin.sym} 1600 1470 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 1600 0 0 {name=CC4 model=cap_cmim w=70.7e-6 l=70.7e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1600 1570 0 1 {name=l203 sig_type=std_logic lab=collector}
+C {devices/lab_pin.sym} 1600 1630 0 1 {name=l204 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 2300 0 0 0 {name=RA w=0.5e-6 l=39.1e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 2300 -30 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2300 30 0 1 {name=l68 sig_type=std_logic lab=reference}
