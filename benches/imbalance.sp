@@ -20,23 +20,27 @@ set num_threads=1
 let amplitude = 0
 let phase = 0
 
+let vl = @vddl[dc]
+
+
+* OFF first: its operating point converges from scratch and starts the others.
+op
+
 * DIV_DUAL
-alterparam fa = 1
-alterparam fb = 1
-alterparam sa = 1
-alterparam sb = 1
-reset
+alter vfa dc = $&vl
+alter vfb dc = $&vl
+alter vsa dc = $&vl
+alter vsb dc = $&vl
 sp lin 29 2e9 16e9
 let ratio = s_2_1/s_3_1
 let amplitude = vecmax(abs(db(ratio)))
 let phase = vecmax(abs(atan(imag(ratio)/real(ratio))))*180/3.14159265
 
 * CMB_DUAL; the ratio stays near 1, so the arctangent never wraps
-alterparam fa = 0
-alterparam fb = 0
-alterparam ra = 1
-alterparam rb = 1
-reset
+alter vfa dc = 0
+alter vfb dc = 0
+alter vra dc = $&vl
+alter vrb dc = $&vl
 sp lin 29 2e9 16e9
 let ratio = s_1_2/s_1_3
 let amplitude = max(amplitude, vecmax(abs(db(ratio))))

@@ -3,10 +3,8 @@ dinsplit supply ripple sidebands from gain and phase across vdd +-20 mV at 10 GH
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/states.inc
 
-.param ripple=0
-
 * supplies and reference
-vdd vdd 0 {vdd + ripple}
+vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 iref vdd iref 100u
 
@@ -27,21 +25,25 @@ let beta = 0
 
 * m is half the relative amplitude change across +-20 mV and beta half
 * the phase change in radians; each sideband is sqrt(m^2 + beta^2)/2.
+let vl = @vddl[dc]
+let nominal = @vdd[dc]
 let state = 0
+* OFF first: its operating point converges from scratch and starts the others.
+op
 while state < 2
   if state = 0
-    alterparam fa = 1
-    alterparam fb = 1
+    alter vfa dc = $&vl
+    alter vfb dc = $&vl
   else
-    alterparam fa = 0
-    alterparam fb = 0
-    alterparam ra = 1
-    alterparam rb = 1
+    alter vfa dc = 0
+    alter vfb dc = 0
+    alter vra dc = $&vl
+    alter vrb dc = $&vl
   end
-  alterparam sa = 1
-  alterparam sb = 1
-  alterparam ripple = -0.02
-  reset
+  alter vsa dc = $&vl
+  alter vsb dc = $&vl
+  let supply = nominal - 0.02
+  alter vdd dc = $&supply
   sp lin 1 10e9 10e9
   if state = 0
     let low = mag(s_2_1)
@@ -50,8 +52,8 @@ while state < 2
     let low = mag(s_1_2)
     let lowph = ph(s_1_2)
   end
-  alterparam ripple = 0.02
-  reset
+  let supply = nominal + 0.02
+  alter vdd dc = $&supply
   sp lin 1 10e9 10e9
   if state = 0
     let m = (mag(s_2_1) - low)/(mag(s_2_1) + low)

@@ -20,11 +20,11 @@ xdut p1 p2 p3 vdd vddl 0 iref fwd_a rev_a fwd_b rev_b sw_a sw_b det_p det_n det_
 .option method=gear
 .control
 set num_threads=1
-alterparam fa = 1
-alterparam fb = 1
-alterparam sa = 1
-alterparam sb = 1
-reset
+let vl = @vddl[dc]
+alter vfa dc = $&vl
+alter vfb dc = $&vl
+alter vsa dc = $&vl
+alter vsb dc = $&vl
 save v(p2) v(p3)
 tran 2p 100n 0 4p
 

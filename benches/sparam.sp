@@ -24,25 +24,30 @@ compose rbv values 0 0 0 0 1 0 1
 compose sav values 0 1 1 0 1 1 0
 compose sbv values 0 1 0 1 1 0 1
 let gain = 1000
+let vl = @vddl[dc]
 let isolation = 1000
 let loss = 1000
-
-* states 1 to 6; return loss counts from 3 GHz, the third point on
 let k = 1
+
+* OFF first: its operating point converges from scratch and starts the others.
+op
+
+* States 1 to 6, each from the operating point of the one before, which
+* the latches of the drivers need to converge. Return loss counts from
+* 3 GHz, the third point on.
 while k < 7
-  let x = fav[k]
-  alterparam fa = $&x
-  let x = rav[k]
-  alterparam ra = $&x
-  let x = fbv[k]
-  alterparam fb = $&x
-  let x = rbv[k]
-  alterparam rb = $&x
-  let x = sav[k]
-  alterparam sa = $&x
-  let x = sbv[k]
-  alterparam sb = $&x
-  reset
+  let x = fav[k]*vl
+  alter vfa dc = $&x
+  let x = rav[k]*vl
+  alter vra dc = $&x
+  let x = fbv[k]*vl
+  alter vfb dc = $&x
+  let x = rbv[k]*vl
+  alter vrb dc = $&x
+  let x = sav[k]*vl
+  alter vsa dc = $&x
+  let x = sbv[k]*vl
+  alter vsb dc = $&x
   sp lin 29 2e9 16e9
   if fav[k] > 0
     let gain = min(gain, vecmin(db(s_2_1)))

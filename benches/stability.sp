@@ -24,6 +24,8 @@ compose rbv values 0 0 0 0 1 0 1
 compose sav values 0 1 1 0 1 1 0
 compose sbv values 0 1 0 1 1 0 1
 let mu = 1000
+let k = 0
+let vl = @vddl[dc]
 
 * Two passes: the specified inductor loss, then inductors whose Q stays at
 * 10 or more from 10 to 40 GHz, because the low Q of the first model above
@@ -33,22 +35,22 @@ while pass < 2
   if pass = 1
     alterparam ind_series = 10
     alterparam ind_parallel = 1e6
+    reset
   end
   let k = 0
   while k < 7
-    let x = fav[k]
-    alterparam fa = $&x
-    let x = rav[k]
-    alterparam ra = $&x
-    let x = fbv[k]
-    alterparam fb = $&x
-    let x = rbv[k]
-    alterparam rb = $&x
-    let x = sav[k]
-    alterparam sa = $&x
-    let x = sbv[k]
-    alterparam sb = $&x
-    reset
+    let x = fav[k]*vl
+    alter vfa dc = $&x
+    let x = rav[k]*vl
+    alter vra dc = $&x
+    let x = fbv[k]*vl
+    alter vfb dc = $&x
+    let x = rbv[k]*vl
+    alter vrb dc = $&x
+    let x = sav[k]*vl
+    alter vsa dc = $&x
+    let x = sbv[k]*vl
+    alter vsb dc = $&x
     sp dec 40 0.1e9 40e9
 
     * mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|)

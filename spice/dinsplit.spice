@@ -17,6 +17,12 @@ xrt line mid vss rppd w=4e-6 l=0.72e-6 b=0
 xct mid vss cap_cmim w=82e-6 l=82e-6
 .ends term
 
+* Path taps carry one section against two on the common line, so each is
+* padded to the common tap's capacitance to keep the phase velocities equal.
+.subckt tap_pad tap vss
+xpad tap vss cap_cmim w=8.7e-6 l=8.7e-6
+.ends tap_pad
+
 * Port DC block, 10 pF
 .subckt port_block a b
 xcb a b cap_cmim w=82e-6 l=82e-6
@@ -26,8 +32,8 @@ xcb a b cap_cmim w=82e-6 l=82e-6
 
 * bias and drivers
 xbias iref vdd vbce vcas vbdet vss bias
-xcas_a fwd_a rev_a vddl vcas vcf_a vcr_a vss cas_driver
-xcas_b fwd_b rev_b vddl vcas vcf_b vcr_b vss cas_driver
+xcas_a fwd_a rev_a vddl vdd vcas vcf_a vcr_a vss cas_driver
+xcas_b fwd_b rev_b vddl vdd vcas vcf_b vcr_b vss cas_driver
 xsw_a sw_a vddl vdd swg_a swbg_a vss sw_driver
 xsw_b sw_b vddl vdd swg_b swbg_b vss sw_driver
 
@@ -63,12 +69,11 @@ xcore_a2 c2 a2 vcf_a vcr_a vbce vss bda_core
 xcore_b1 c1 b1 vcf_b vcr_b vbce vss bda_core
 xcore_b2 c2 b2 vcf_b vcr_b vbce vss bda_core
 
-* Path taps carry one section against two on the common line, so each is
-* padded to the common tap's capacitance to keep the phase velocities equal.
-xpad_a1 a1 vss cap_cmim w=8.7e-6 l=8.7e-6
-xpad_a2 a2 vss cap_cmim w=8.7e-6 l=8.7e-6
-xpad_b1 b1 vss cap_cmim w=8.7e-6 l=8.7e-6
-xpad_b2 b2 vss cap_cmim w=8.7e-6 l=8.7e-6
+* tap pads
+xpad_a1 a1 vss tap_pad
+xpad_a2 a2 vss tap_pad
+xpad_b1 b1 vss tap_pad
+xpad_b2 b2 vss tap_pad
 
 * detector on P1
 xdet p1 vdd vddl vbdet det_p det_n det_hi vss detector

@@ -89,22 +89,22 @@ C {devices/lab_pin.sym} 220 370 0 0 {name=l55 lab=mr}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l56 lab=vss}
 
 T {cascode bases} 300 200 0 0 0.3 0.3 {}
-T {200 ohm with the 1 pF bypass: 0.2 ns,
-inside the switching budget; the 10 ohm
+T {100 ohm with the 0.5 pF bypass: 50 ps, so the
+driver's own edge sets the switching time; the 14 ohm
 damps the bypass against the base inductance} 300 225 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=RCF w=2e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=RCF w=2e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l25 lab=vcf}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l26 lab=cbf}
-C {sg13g2_pr/cap_cmim.sym} 380 300 0 0 {name=CBF model=cap_cmim w=25.8e-6 l=25.8e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 380 300 0 0 {name=CBF model=cap_cmim w=18.2e-6 l=18.2e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 380 270 0 0 {name=l27 lab=cbf}
 C {devices/lab_pin.sym} 380 330 0 0 {name=l28 lab=dbf}
 C {sg13g2_pr/rppd.sym} 460 300 0 0 {name=RDF w=10e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 460 270 0 0 {name=l29 lab=dbf}
 C {devices/lab_pin.sym} 460 330 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/rppd.sym} 560 300 0 0 {name=RCR w=2e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 560 300 0 0 {name=RCR w=2e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 560 270 0 0 {name=l31 lab=vcr}
 C {devices/lab_pin.sym} 560 330 0 0 {name=l32 lab=cbr}
-C {sg13g2_pr/cap_cmim.sym} 640 300 0 0 {name=CBR model=cap_cmim w=25.8e-6 l=25.8e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 640 300 0 0 {name=CBR model=cap_cmim w=18.2e-6 l=18.2e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 640 270 0 0 {name=l33 lab=cbr}
 C {devices/lab_pin.sym} 640 330 0 0 {name=l34 lab=dbr}
 C {sg13g2_pr/rppd.sym} 720 300 0 0 {name=RDR w=10e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

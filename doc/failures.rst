@@ -1,0 +1,60 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause and the fix.
+Figures come from the schematic at tt unless stated.
+
+Tap capacitance read three times too high
+   The section's tap capacitance came out at 310 fF where the parts added up to about
+   100 fF. The test bench had a top-level node named ``pi``, and ngspice's control
+   language takes a bare node name in an expression as that node's voltage, so
+   ``2*pi*frequency`` used v(pi). Benches type the constant and no bench names a node
+   ``pi`` (the section's own port keeps the name, since it is local to the cell).
+
+``pi`` is not defined in netlist expressions
+   The inductor model failed to load with ``Undefined parameter [pi]``. The reactance
+   at 10 GHz is now written with the number 6.2831853e10.
+
+Too little gain from the first section sizes
+   With C1 at 100 fF and eight cascode instances the effective transconductance
+   through the C1 divider was 46 mS, for about 7 dB from two sections before the
+   switch. Every npn13G2 instance adds about 8 fF of collector and substrate
+   capacitance, so the cascode went down to four instances at 1 mA each, and C1 up
+   to 200 fF. The section now gives 62 mS at 10 GHz and the tap stays near 110 fF.
+
+Feed below 100 ohm at 2 GHz
+   The feed with an 8 nH choke and 212 ohm of damping presented 95 ohm at 2 GHz.
+   It now uses 10 nH and 300 ohm: 124 ohm at the worst frequency, with 0.25 V of
+   drop at 16 mA.
+
+Gain overshoot of 4 dB for 2 ns after each turn-on
+   When a cascode turns on, its CE's collector rises from near 0 V to 1.2 V and
+   kicks the base through the collector-base capacitance and the saturation charge.
+   With a 2 kohm base feed the base stayed 30 mV high for about 3 ns, and the
+   output settled in 2.7 ns. The base feed is now 500 ohm, and the same edge settles
+   in 1.0 ns with ideal drivers.
+
+Sections coupled through the shared vbce node
+   With 500 ohm base feeds straight onto vbce, which the bias block drives from an
+   emitter follower with no bypass, the isolation fell from 93 to 50 dB, the
+   combiner's gain to 4.2 dB and the return loss to 8 dB. Each base feed now starts
+   from its own node held by 4 pF behind 100 ohm.
+
+Beta-helper loop short of phase margin with the filtered base feeds
+   The eight 4 pF filters put a pole near the helper loop's crossover, and its phase
+   margin fell to 42 degrees. The follower now runs at 600 uA and the collector node
+   carries 30 pF, for 55 to 64 degrees over the corners.
+
+Reference pair in avalanche
+   Without a cascode the bias reference pair sat at 1.63 V of Vce, where avalanche
+   current cancels part of its base current, and the section current came out 16 %
+   low. A cascode at vcas now holds the pair at the CE's own Vce.
+
+Results lost between analyses
+   In ngspice's control language a vector made after an analysis belongs to that
+   analysis's plot and is gone once the next analysis runs. Every accumulator in the
+   benches is made before the first analysis.
+
+``>`` inside ``let``
+   In a ``.control`` block ``>`` redirects output to a file instead of comparing.
+   The benches use ``gt``, ``lt`` and ``ne``.
