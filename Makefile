@@ -30,8 +30,16 @@ build/rtl/dinsplit_ctrl.vvp: rtl/dinsplit_ctrl.sv
 function: netlists rtl
 	signoff sim $(CONFIG) function --corner tt
 
-tests:
-	python3 -m pytest -q tests
+# Python for the measurement tests, in a folder of its own
+PYTHON ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
+VENV := build/venv
+
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy
+
+tests: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
 
 signoff: netlists rtl
 	signoff run $(CONFIG)

@@ -17,30 +17,29 @@ rclock clk_source clk 50
 vreset rst_n_source vss pwl(0 0 4.975n 0 5.025n {vddl})
 rreset rst_n_source rst_n 50
 
-* The beam controller decodes OFF, DIV_DUAL, DIV_P2 and DIV_P3 (applied at 17.5, 27.5 and
-* 37.5 ns), then runs the self-test from 47.5 ns with the tone at P2, and again from 127.5 ns
-* with src_p3 high and the tone at P3.
-vmode1 mode1_source vss pwl(0 0 24.975n 0 25.025n {vddl} 119.975n {vddl} 120.025n 0)
+* Once the bias has settled, the beam controller decodes OFF, DIV_DUAL, DIV_P2 and DIV_P3
+* (applied at 77.5, 87.5 and 97.5 ns), then runs the self-test from 107.5 ns with the tone at
+* P2, and again from 187.5 ns with src_p3 high and the tone at P3.
+vmode1 mode1_source vss pwl(0 0 84.975n 0 85.025n {vddl} 179.975n {vddl} 180.025n 0)
 rmode1 mode1_source mode1 50
-vmode0 mode0_source vss pwl(0 0 14.975n 0 15.025n {vddl} 24.975n {vddl} 25.025n 0 34.975n 0 35.025n {vddl}
-+ 119.975n {vddl} 120.025n 0)
+vmode0 mode0_source vss pwl(0 0 74.975n 0 75.025n {vddl} 84.975n {vddl} 85.025n 0 94.975n 0 95.025n {vddl} 179.975n {vddl} 180.025n 0)
 rmode0 mode0_source mode0 50
 vmode2 mode2_source vss 0
 rmode2 mode2_source mode2 50
-vtest test_en_source vss pwl(0 0 44.975n 0 45.025n {vddl} 119.975n {vddl} 120.025n 0 124.975n 0 125.025n {vddl})
+vtest test_en_source vss pwl(0 0 104.975n 0 105.025n {vddl} 179.975n {vddl} 180.025n 0 184.975n 0 185.025n {vddl})
 rtest test_en_source test_en 50
-vport src_p3_source vss pwl(0 0 119.975n 0 120.025n {vddl})
+vport src_p3_source vss pwl(0 0 179.975n 0 180.025n {vddl})
 rport src_p3_source src_p3 50
 
 xctrl clk rst_n test_en src_p3 mode2 mode1 mode0 det_hi
 + fwd_a rev_a fwd_b rev_b sw_a sw_b done pass
 + result6 result5 result4 result3 result2 result1 result0 vddl vss ctrl
 
-* 10 GHz tone, -20 dBm available (63.2 mV open-circuit behind 50 ohm): at P1 until 47.5 ns,
-* at P2 until 122.5 ns, then at P3
-btone_1 tone_1 vss v = 0.0632*sin(6.2831853e10*time)*(time < 47.5n)
-btone_2 tone_2 vss v = 0.0632*sin(6.2831853e10*time)*(time >= 47.5n)*(time < 122.5n)
-btone_3 tone_3 vss v = 0.0632*sin(6.2831853e10*time)*(time >= 122.5n)
+* 10 GHz tone, -20 dBm available (63.2 mV open-circuit behind 50 ohm): at P1 until 107.5 ns,
+* at P2 until 182.5 ns, then at P3
+btone_1 tone_1 vss v = 0.0632*sin(6.2831853e10*time)*(time < 107.5n)
+btone_2 tone_2 vss v = 0.0632*sin(6.2831853e10*time)*(time >= 107.5n)*(time < 182.5n)
+btone_3 tone_3 vss v = 0.0632*sin(6.2831853e10*time)*(time >= 182.5n)
 rsource_1 tone_1 p1 50
 rsource_2 tone_2 p2 50
 rsource_3 tone_3 p3 50
@@ -57,11 +56,11 @@ ctester_n det_n vss 10p
 .control
 set num_threads=1
 save v(p1) v(p2) v(p3) v(vdd) v(vddl) v(fwd_a) v(rev_a) v(fwd_b) v(rev_b) v(sw_a) v(sw_b) v(done) v(pass) v(det_hi) i(vsupply) i(vlogic)
-tran 2p 200n 0 4p
+tran 5p 260n 0 5p
 
 * A run that stops short prints no figure.
 let stop_time = time[length(time) - 1]
-if stop_time < 199.99n
+if stop_time < 259.99n
   echo "transient stopped at $&stop_time"
   quit 1
 end

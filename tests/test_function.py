@@ -9,7 +9,7 @@ import measure
 
 def synthetic(gain_db=8.0, leak_db=-40.0, wrong_state=None, fail_test=False, power_w=0.05):
     """A run in which every window holds its expected state and the outputs have the given gains."""
-    time = np.arange(0, 200e-9, 2.5e-12)
+    time = np.arange(0, 260e-9, 2.5e-12)
     waves = {name: np.zeros_like(time) for name in function.NAMES}
     waves["v(vddl)"][:] = 1.2
     waves["v(vdd)"][:] = 2.5

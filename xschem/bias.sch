@@ -36,24 +36,25 @@ C {devices/lab_pin.sym} 180 480 0 0 {name=l14 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 510 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 480 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {20 uA x RA puts vcas 0.4 V below vdd} 330 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 640 0 0 {name=MN4 model=sg13_hv_nmos w=6u l=1u ng=3 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 640 0 0 {name=MN4 model=sg13_hv_nmos w=12u l=1u ng=6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 220 610 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 180 640 0 0 {name=l18 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 670 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 640 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {60 uA tail} 330 610 0 0 0.2 0.2 {}
+T {120 uA tail, for the pass device's slew} 330 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=MN5 model=sg13_hv_nmos w=2u l=1u ng=1 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 220 770 0 1 {name=l21 sig_type=std_logic lab=follower}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l22 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 830 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 800 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {20 uA through RLS} 330 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 960 0 0 {name=MN6 model=sg13_hv_nmos w=2u l=1u ng=1 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 960 0 0 {name=MN6 model=sg13_hv_nmos w=20u l=1u ng=10 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 220 930 0 1 {name=l25 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 180 960 0 0 {name=l26 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 990 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 960 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {20 uA floor on the vcas load} 330 930 0 0 0.2 0.2 {}
+T {200 uA floor on the vcas load keeps the pair
+near balance with the larger pass device} 330 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP0 model=sg13_hv_pmos w=50u l=1u ng=5 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l30 sig_type=std_logic lab=pbias}
@@ -170,29 +171,35 @@ C {devices/lab_pin.sym} 2280 1120 0 0 {name=l88 sig_type=std_logic lab=load}
 C {devices/lab_pin.sym} 2320 1150 0 1 {name=l89 sig_type=std_logic lab=load}
 C {devices/lab_pin.sym} 2320 1120 0 1 {name=l90 sig_type=std_logic lab=vdd}
 T {diode load, 30 uA} 2430 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 480 0 0 {name=MPASS model=sg13_hv_pmos w=60u l=1u ng=12 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 480 0 0 {name=MPASS model=sg13_hv_pmos w=120u l=1u ng=24 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 920 450 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 480 0 0 {name=l92 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 920 510 0 1 {name=l93 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 920 480 0 1 {name=l94 sig_type=std_logic lab=vdd}
-T {4 x ML1: 120 uA nominal, 240 uA at full slew} 1030 450 0 0 0.2 0.2 {}
+T {8 x ML1: about 1 mA at full slew} 1030 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 1280 0 0 {name=CR1 model=cap_cmim w=73e-6 l=73e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 2300 1250 0 1 {name=l95 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 2300 1310 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {5 x 8 pF reservoir, 4 pC of driver charge dips
-vcas 0.1 V} 2430 1250 0 0 0.2 0.2 {}
+T {2 x 8 pF reservoir: a direction change draws about
+1.2 pC, 75 mV, and the rail still comes up in 20 ns} 2430 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 1440 0 0 {name=CR2 model=cap_cmim w=73e-6 l=73e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 2300 1410 0 1 {name=l97 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 2300 1470 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2300 1600 0 0 {name=CR3 model=cap_cmim w=73e-6 l=73e-6 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 2300 1570 0 1 {name=l99 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 2300 1630 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2300 1760 0 0 {name=CR4 model=cap_cmim w=73e-6 l=73e-6 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 2300 1730 0 1 {name=l101 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 2300 1790 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2300 1920 0 0 {name=CR5 model=cap_cmim w=73e-6 l=73e-6 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 2300 1890 0 1 {name=l103 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 2300 1950 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 640 0 0 {name=MSTART model=sg13_hv_nmos w=100u l=0.45u ng=20 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 920 610 0 1 {name=l301 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 640 0 0 {name=l302 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 670 0 1 {name=l303 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 920 640 0 1 {name=l304 sig_type=std_logic lab=vss}
+T {start-up: charges vcas to about vdd - 1.1 V in a
+few ns at power-up, then sits off with 0.4 V of Vgs} 1030 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 800 0 0 {name=MSTARTC model=sg13_hv_nmos w=10u l=0.45u ng=2 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 920 770 0 1 {name=l305 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l306 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 830 0 1 {name=l307 sig_type=std_logic lab=collector}
+C {devices/lab_pin.sym} 920 800 0 1 {name=l308 sig_type=std_logic lab=vss}
+T {start-up of the helper: lifts the 30 pF collector
+node past its first volt at once; off at the DC point,
+where the node sits near 1.9 V} 1030 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 3000 0 0 0 {name=QD model=npn13G2 Nx=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -30 0 1 {name=l105 sig_type=std_logic lab=vbdet}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l106 sig_type=std_logic lab=vbdet}

@@ -24,16 +24,16 @@ STATES = {
 CONTROLS = ["v(fwd_a)", "v(rev_a)", "v(fwd_b)", "v(rev_b)", "v(sw_a)", "v(sw_b)"]
 
 # The state expected in each window (start, stop), and the port that carries the tone.
-# The decoder applies modes at 17.5, 27.5 and 37.5 ns; each self-test applies its seven
-# states two clocks apart from 47.5 and 127.5 ns and returns to OFF with done.
+# The decoder applies modes at 77.5, 87.5 and 97.5 ns; each self-test applies its seven
+# states two clocks apart from 107.5 and 187.5 ns and returns to OFF with done.
 SELF_TEST = ["OFF", "DIV_DUAL", "DIV_P2", "DIV_P3", "CMB_DUAL", "CMB_P2", "CMB_P3"]
-WINDOWS = [(7.5e-9, 17.5e-9, "OFF", "p1"), (17.5e-9, 27.5e-9, "DIV_DUAL", "p1"),
-           (27.5e-9, 37.5e-9, "DIV_P2", "p1"), (37.5e-9, 47.5e-9, "DIV_P3", "p1")]
-WINDOWS += [(47.5e-9 + 10e-9 * k, 57.5e-9 + 10e-9 * k, state, "p2") for k, state in enumerate(SELF_TEST)]
-WINDOWS += [(127.5e-9 + 10e-9 * k, 137.5e-9 + 10e-9 * k, state, "p3") for k, state in enumerate(SELF_TEST)]
+WINDOWS = [(67.5e-9, 77.5e-9, "OFF", "p1"), (77.5e-9, 87.5e-9, "DIV_DUAL", "p1"),
+           (87.5e-9, 97.5e-9, "DIV_P2", "p1"), (97.5e-9, 107.5e-9, "DIV_P3", "p1")]
+WINDOWS += [(107.5e-9 + 10e-9 * k, 117.5e-9 + 10e-9 * k, state, "p2") for k, state in enumerate(SELF_TEST)]
+WINDOWS += [(187.5e-9 + 10e-9 * k, 197.5e-9 + 10e-9 * k, state, "p3") for k, state in enumerate(SELF_TEST)]
 
 # done and pass are read just before each test ends or is left
-VERDICTS = [119e-9, 199e-9]
+VERDICTS = [179e-9, 259e-9]
 
 ENABLED_DB = 4.0
 DISABLED_DB = -20.0

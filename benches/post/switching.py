@@ -11,14 +11,14 @@ CARRIER = 10e9
 # Control edge, port that carries the output after it, and what changes.
 # The final amplitude is taken over the 2 ns that end 30 ns after the edge.
 EDGES = [
-    (10e-9, "v(p2)", "OFF to DIV_DUAL"),
-    (40e-9, "v(p1)", "DIV_DUAL to CMB_DUAL"),
-    (70e-9, "v(p1)", "CMB_DUAL to CMB_P2"),
-    (100e-9, "v(p1)", "CMB_P2 to CMB_DUAL"),
-    (130e-9, "v(p2)", "CMB_DUAL to DIV_DUAL"),
-    (160e-9, "v(p2)", "DIV_DUAL to DIV_P2"),
-    (190e-9, "v(p3)", "DIV_P2 to DIV_P3"),
-    (220e-9, "v(p2)", "DIV_P3 to DIV_P2"),
+    (70e-9, "v(p2)", "OFF to DIV_DUAL"),
+    (100e-9, "v(p1)", "DIV_DUAL to CMB_DUAL"),
+    (130e-9, "v(p1)", "CMB_DUAL to CMB_P2"),
+    (160e-9, "v(p1)", "CMB_P2 to CMB_DUAL"),
+    (190e-9, "v(p2)", "CMB_DUAL to DIV_DUAL"),
+    (220e-9, "v(p2)", "DIV_DUAL to DIV_P2"),
+    (250e-9, "v(p3)", "DIV_P2 to DIV_P3"),
+    (280e-9, "v(p2)", "DIV_P3 to DIV_P2"),
 ]
 
 
