@@ -79,7 +79,9 @@ row says otherwise.
      - The level shifters are too slow at ss_cold
      - risks switching
      - sg13_lv_nmos feet under sg13_hv_nmos cascodes with gates at vddl, sized at ss_cold.
-       The drivers still take about 1 ns at tt, so ``mode_switching`` stays open
+       The shifters and the cross-gating run from vdd and only the output stage from vcas,
+       so the cascode driver has a vdd port beside the architecture's. The drivers still
+       take about 1 ns at tt, so ``mode_switching`` stays open
      - ``switching`` at every corner
    * - R11
      - The supply kick reached only vdd
@@ -113,5 +115,7 @@ row says otherwise.
      - risks function
      - The self-test tone is -20 dBm at P2 or P3. det_hi must be high for -16 dBm or more
        at P1 and low for -26 dBm or less; the threshold sits near -21 dBm. The followers,
-       the subtractor and the comparator use several instances each
+       the subtractor and the comparator use several instances each. All 30 samples hold
+       at tt; with mismatch at ss_hot the detector's own bench found 13 of 30 wrong at
+       -16 dBm, which is not a row yet
      - ``detector_trip`` with 30 samples at tt, and nominal parts at every corner

@@ -58,3 +58,41 @@ Results lost between analyses
 ``>`` inside ``let``
    In a ``.control`` block ``>`` redirects output to a file instead of comparing.
    The benches use ``gt``, ``lt`` and ``ne``.
+
+No operating point with the first cascode driver
+   The first cascode driver had self-timed pull-ups and keepers in its level shifters.
+   With it in the whole circuit the operating point failed in most states ("timestep too
+   small" in the transient start), and which states failed changed with the node order.
+   It was replaced by a plain shifter with cross-coupled loads and a NAND of the request,
+   the other side's request and the other output.
+
+No operating point while the driver latches sat on vcas
+   With the shifters and NANDs supplied from vcas, the regulator and the latches moved
+   together during Newton's iterations, and the operating point still failed in some
+   states (each converged with either block replaced by an ideal one). The latches now
+   run from vdd and only the output stage from vcas; a gate at vdd holds the output PMOS
+   off. The cell gained a vdd port for this. The benches also step from one state to the
+   next with ``alter`` after an operating point in OFF.
+
+vcas and vbce took hundreds of nanoseconds to come up
+   The regulator's pass device could deliver only 240 uA into 40 pF, and the helper's
+   30 pF collector node charged from 520 uA, so the first switching run saw no gain for
+   the first 100 ns. The reservoir is now 16 pF, the pass device and tail are doubled,
+   and two NMOS followers from vdd pull vcas and the collector node up at power-up.
+   At tt the rails settle in about 40 ns. At ss_cold and ss_hot the first state 70 ns
+   after power-up still misses, which keeps row ``function`` open there.
+
+Mode switching just over 2 ns (three attempts)
+   1. The first driver: 2.2 ns from the input to 90 % at the cascode base for a
+      direction change at tt, 2.7 ns at ss_cold, and no operating point (above).
+   2. The plain shifter with the 200 ohm, 1 pF base network: 2.7 ns at tt, because
+      break-before-make waits for the old output to fall before the new one rises.
+   3. The same driver into a 100 ohm, 0.5 pF base network: 2.2 ns at the base, and the
+      whole circuit settles within 1 dB in 2.125 ns at tt (worst change CMB_P2 to
+      CMB_DUAL). Row ``mode_switching`` stays open with that figure.
+
+Supply ripple larger in the transient than in the sweep
+   The sweep of vdd by +-20 mV gives -58.8 dBc at tt, but the 50 MHz transient gives
+   -38.9 dBc: the gain moves 0.2 dB at 50 MHz. The regulator's loop crosses over near
+   40 MHz and the bias mirror's PMOS gates are not tied to vdd at RF, so ripple reaches
+   vbce. Row ``supply_ripple_transient`` stays open.

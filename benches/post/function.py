@@ -1,8 +1,6 @@
 """State errors, the smallest enabled gain and the worst power of the function bench."""
 
 import math
-import os
-from pathlib import Path
 
 import numpy as np
 
@@ -123,7 +121,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except measure.MeasureError as error:
-        measure.fail(str(error))
+    measure.run(main)

@@ -1,7 +1,9 @@
 """Measurements on transient waveforms written by the benches with wrdata."""
 
 import math
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -129,3 +131,11 @@ def sidebands(time, value, carrier, offset, start, stop):
 def fail(message):
     print(f"measure: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def run(main):
+    """Runs a bench's measurement on the run folder that signoff names, failing on any error."""
+    try:
+        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except MeasureError as error:
+        fail(str(error))

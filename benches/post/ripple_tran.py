@@ -1,7 +1,5 @@
 """Sidebands of the 50 MHz supply ripple around the 10 GHz carrier at P2 and P3."""
 
-import os
-from pathlib import Path
 
 import measure
 
@@ -31,7 +29,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except measure.MeasureError as error:
-        measure.fail(str(error))
+    measure.run(main)

@@ -1,8 +1,5 @@
 """Settle time of each mode change of the switching bench, and the worst."""
 
-import os
-import sys
-from pathlib import Path
 
 import measure
 
@@ -41,7 +38,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except measure.MeasureError as error:
-        measure.fail(str(error))
+    measure.run(main)

@@ -41,7 +41,40 @@ waveforms and `benches/post/` measures them.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no block is drawn yet), from one run of
+`signoff run signoff/dinsplit.toml` on 8 cores (`make check`). Each row gives the worst
+corner, and the run time is the wall time of the tt run in that parallel run. Rows that are
+not met stand in `signoff/pending` with their reason.
+
+| row | limit | tt | worst, where | bench, time at tt | status |
+|---|---|---|---|---|---|
+| gain_typical | at least 6 dB | 6.12 dB | 6.12 dB, tt | sparam, 7 s | met |
+| gain | at least 4 dB | 6.12 dB | 3.40 dB, ss_hot | sparam | open |
+| imbalance_amplitude | at most 0.5 dB | | 0.25 dB, tt sample 28 of 30 | imbalance, 30 x 3 s | met |
+| imbalance_phase | at most 4 deg | | 0.99 deg, tt sample 3 of 30 | imbalance | met |
+| isolation | at least 25 dB | 96.9 dB | 94.9 dB, ss_hot | sparam | met |
+| stability (mu) | above 1 | 1.143 | 1.111, ff_cold | stability, 14 s | met |
+| mode_switching | at most 2 ns | 2.125 ns | see pending | switching, 6.8 min | open |
+| supply_ripple | at most -40 dBc | -58.8 dBc | -51.9 dBc, ss_cold | ripple, 8 s | met |
+| supply_ripple_transient | at most -40 dBc | -38.9 dBc | -38.9 dBc, tt | ripple_tran, 2.5 min | open |
+| power | at most 100 mW | 52.8 mW | 52.8 mW, tt | function | met |
+| function_typical | at least 6 dB | 6.10 dB | 6.10 dB, tt | function, 14 min | met |
+| function (state errors) | 0 | 0 | 8, ss_hot | function | open |
+| bias_stability | at least 45 deg | 58.2 deg | 52.3 deg, ff_cold | bias, 2 s | met |
+| return_loss (stretch) | at least 8 dB | 16.8 dB | 13.3 dB, ss_cold | sparam | met |
+| detector_slope (stretch) | at least 10 mV/dB | 29.4 mV/dB | 16.8 mV/dB, ss_hot | detector, 18 s | met |
+| feed_impedance | at least 100 ohm | 124 ohm | 121 ohm, ff_cold | feed, under 1 s | met |
+| feed_drop | at most 0.3 V | 0.25 V | 0.25 V, ss_hot | feed | met |
+| tap_balance | at most 15 % | 8.7 % | 14.1 %, ff_cold | core, under 1 s | met |
+| detector_trip (30 samples) | 0 | 0 | 0 | detector_trip, 30 x 11 s | met |
+| detector_trip_corners | 0 | 0 | 0 | detector_trip | met |
+| model_agreement, logic_bench, logic_reset, flow_* | | | | not built yet | open |
+
+At tt the self-test passes with the tone at P2 and at P3, the enabled paths give 6.1 to
+6.8 dB at 10 GHz in the function bench, and the section runs 4.01 mA (bias bench). The
+first-cut design misses at the slow corners mainly because the bias block takes longer
+than the 70 ns that the transient benches allow after power-up, and because the section's
+transconductance falls at ss_hot. The whole `signoff run` took 16 minutes.
 
 ## Use
 
