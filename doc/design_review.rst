@@ -116,6 +116,7 @@ row says otherwise.
      - The self-test tone is -20 dBm at P2 or P3. det_hi must be high for -16 dBm or more
        at P1 and low for -26 dBm or less; the threshold sits near -21 dBm. The followers,
        the subtractor and the comparator use several instances each. All 30 samples hold
-       at tt; with mismatch at ss_hot the detector's own bench found 13 of 30 wrong at
-       -16 dBm, which is not a row yet
-     - ``detector_trip`` with 30 samples at tt, and nominal parts at every corner
+       at tt. At ss_hot, where the threshold moves to about -17.4 dBm, sample 18 of 30
+       reads low at -16 dBm, so that row is open
+     - ``detector_trip`` with 30 samples at tt and at ss_hot (row ``detector_trip_hot``),
+       and nominal parts at every corner

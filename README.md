@@ -68,6 +68,7 @@ not met stand in `signoff/pending` with their reason.
 | tap_balance | at most 15 % | 8.7 % | 14.1 %, ff_cold | core, under 1 s | met |
 | detector_trip (30 samples) | 0 | 0 | 0 | detector_trip, 30 x 11 s | met |
 | detector_trip_corners | 0 | 0 | 0 | detector_trip | met |
+| detector_trip_hot (30 samples at ss_hot) | 0 | | sample 18 reads low at -16 dBm | detector_trip | open |
 | model_agreement, logic_bench, logic_reset, flow_* | | | | not built yet | open |
 
 At tt the self-test passes with the tone at P2 and at P3, the enabled paths give 6.1 to
