@@ -31,6 +31,10 @@ let k = 1
 
 * OFF first: its operating point converges from scratch and starts the others.
 op
+let bias_qc = v(xdut.xbias.collector) - v(xdut.xbias.cascode)
+let bias_qf = v(vdd) - v(xdut.vbce)
+let bias_qi = v(xdut.xbias.gate) - v(xdut.xbias.tail)
+echo "bias Vce (V): reference cascode $&bias_qc, pair $&v(xdut.xbias.cascode), helper follower $&bias_qf, vcas amplifier $&bias_qi, vbdet diode $&v(xdut.vbdet)"
 
 * States 1 to 6, each from the operating point of the one before, which
 * the latches of the drivers need to converge. Return loss counts from
@@ -48,6 +52,13 @@ while k < 7
   alter vsa dc = $&x
   let x = sbv[k]*vl
   alter vsb dc = $&x
+  op
+  echo "state $&k Vce (V): CE a1 $&v(xdut.xcore_a1.xf) $&v(xdut.xcore_a1.xr), a2 $&v(xdut.xcore_a2.xf) $&v(xdut.xcore_a2.xr), b1 $&v(xdut.xcore_b1.xf) $&v(xdut.xcore_b1.xr), b2 $&v(xdut.xcore_b2.xf) $&v(xdut.xcore_b2.xr)"
+  let cas_a1 = v(xdut.a1) - v(xdut.xcore_a1.xf)
+  let cas_a2 = v(xdut.a2) - v(xdut.xcore_a2.xf)
+  let cas_c1 = v(xdut.c1) - v(xdut.xcore_a1.xr)
+  let cas_c2 = v(xdut.c2) - v(xdut.xcore_a2.xr)
+  echo "state $&k Vce (V): forward cascodes a1 $&cas_a1 a2 $&cas_a2, reverse cascodes a1 $&cas_c1 a2 $&cas_c2"
   sp lin 29 2e9 16e9
   if fav[k] > 0
     let gain = min(gain, vecmin(db(s_2_1)))

@@ -48,9 +48,14 @@ row says otherwise.
      - A 1.8 V cascode rail can't be buffered at 2.375 V
      - blocks switching
      - vcas is regulated at vdd - 0.4 V by an sg13_hv_pmos pass loop with 40 pF; 2.115 V at
-       tt and 1.956 V at ss_cold. The CE keeps 1.27 V of Vce at tt and 1.05 V at ss_cold
-       (from the bias block's own replica)
-     - ``bias`` (vcas loop phase margin 88 degrees at tt)
+       tt and 1.956 V at ss_cold. At tt every active CE has 1.25 V of Vce and every
+       active cascode 1.11 to 1.12 V, or 0.99 V on the common line in CMB_DUAL with its
+       16 mA; an idle CE sits saturated at 6 mV and an off cascode holds the line's
+       2.49 V with its base at 0 V, under the model's 5.1 V base-collector limit. In
+       the bias block the reference pair has 1.29 V, its cascode 0.65 V, the helper
+       follower 1.68 V and the vcas amplifier 0.85 V
+     - ``sparam`` prints every HBT's Vce in each state; ``bias`` (vcas loop phase margin
+       59 degrees at tt)
    * - R6
      - Self-heating and supply ringing were left out of the switching budget
      - risks switching
