@@ -73,7 +73,7 @@ not met stand in `signoff/pending` with their reason.
 
 The transient benches are budgeted by their simulated length: function 260 ns and
 switching 310 ns (each with 70 ns for the bias to settle after power-up), ripple_tran
-100 ns, detector and detector_trip about 100 ns, with a 5 ps largest step in the RF ones.
+100 ns, detector 135 ns and detector_trip 104 ns, with a 4 or 5 ps largest step in the RF ones.
 
 At tt the self-test passes with the tone at P2 and at P3, the enabled paths give 6.1 to
 6.8 dB at 10 GHz in the function bench, and the section runs 4.01 mA (bias bench). The
