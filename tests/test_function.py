@@ -63,14 +63,3 @@ def test_failed_self_test():
     time, waves = synthetic(fail_test=True)
     errors, _, _ = function.evaluate(time, waves)
     assert errors == 2
-
-
-def test_smallest_and_largest_in_both_orders():
-    assert function.smallest([7.0, 6.0]) == 6.0
-    assert function.smallest([6.0, 7.0]) == 6.0
-    assert function.largest([40.0, 50.0]) == 50.0
-    assert function.largest([50.0, 40.0]) == 50.0
-    with pytest.raises(measure.MeasureError):
-        function.smallest([])
-    with pytest.raises(measure.MeasureError):
-        function.largest([])

@@ -31,18 +31,12 @@ def step_envelope(time, edge, delay, before, after):
     return amplitude * np.sin(2 * math.pi * CARRIER * time)
 
 
-def test_settle_time_rising_step():
+@pytest.mark.parametrize("delay, before, after", [(1.5e-9, 0.02, 0.2), (0.8e-9, 0.3, 0.1)])
+def test_settle_time_of_a_step(delay, before, after):
     time = sampled(40e-9)
-    value = step_envelope(time, 5e-9, 1.5e-9, 0.02, 0.2)
+    value = step_envelope(time, 5e-9, delay, before, after)
     settle = measure.settle_time(time, value, CARRIER, 5e-9, 35e-9)
-    assert settle == pytest.approx(1.5e-9, abs=0.1e-9)
-
-
-def test_settle_time_falling_step():
-    time = sampled(40e-9)
-    value = step_envelope(time, 5e-9, 0.8e-9, 0.3, 0.1)
-    settle = measure.settle_time(time, value, CARRIER, 5e-9, 35e-9)
-    assert settle == pytest.approx(0.8e-9, abs=0.1e-9)
+    assert settle == pytest.approx(delay, abs=0.1e-9)
 
 
 def test_settle_time_counts_from_the_edge_not_from_zero():
@@ -133,17 +127,23 @@ def test_read_wrdata_time_not_rising(tmp_path):
         measure.read_wrdata(path, ["v(a)"])
 
 
-def test_worst_settle_time_in_both_orders():
-    import switching
-    assert switching.worst([1e-9, 2e-9]) == 2e-9
-    assert switching.worst([2e-9, 1e-9]) == 2e-9
+def test_largest_in_both_orders():
+    assert measure.largest([1e-9, 2e-9], "settle time") == 2e-9
+    assert measure.largest([2e-9, 1e-9], "settle time") == 2e-9
+    assert measure.largest([-60.0, -45.0], "sideband") == -45.0
+    assert measure.largest([-45.0, -60.0], "sideband") == -45.0
     with pytest.raises(measure.MeasureError):
-        switching.worst([])
+        measure.largest([], "settle time")
 
 
-def test_worst_sideband_in_both_orders():
+def test_smallest_in_both_orders():
+    assert measure.smallest([7.0, 6.0], "gain") == 6.0
+    assert measure.smallest([6.0, 7.0], "gain") == 6.0
+    with pytest.raises(measure.MeasureError):
+        measure.smallest([], "gain")
+
+
+def test_bench_scripts_load():
     import ripple_tran
-    assert ripple_tran.worst([-60.0, -45.0]) == -45.0
-    assert ripple_tran.worst([-45.0, -60.0]) == -45.0
-    with pytest.raises(measure.MeasureError):
-        ripple_tran.worst([])
+    import switching
+    assert switching.EDGES and ripple_tran.STOP > ripple_tran.START

@@ -58,27 +58,12 @@ def gain_db(time, value, start, stop):
     return 20 * math.log10(max(2 * amplitude / SOURCE, 1e-30))
 
 
-def smallest(gains):
-    """The smallest enabled gain."""
-    if not gains:
-        raise measure.MeasureError("no enabled output was measured")
-    return min(gains)
-
-
-def largest(powers):
-    """The worst power."""
-    if not powers:
-        raise measure.MeasureError("no power was measured")
-    return max(powers)
-
-
 def evaluate(time, waves):
     controls = [waves[name] for name in CONTROLS]
     vddl = waves["v(vddl)"]
     errors, gains, powers = 0, [], []
     for start, stop, expected, source in WINDOWS:
-        middle = np.searchsorted(time, stop - 1e-9)
-        state = state_at(controls, vddl, middle)
+        state = state_at(controls, vddl, np.searchsorted(time, stop - 1e-9))
         if state != expected:
             print(f"{start * 1e9:.1f} ns: state {state}, expected {expected}")
             errors += 1
@@ -105,7 +90,7 @@ def evaluate(time, waves):
         print(f"self-test at {moment * 1e9:.0f} ns: done {int(done)}, pass {int(passed)}")
         if not (done and passed):
             errors += 1
-    return errors, smallest(gains), largest(powers)
+    return errors, measure.smallest(gains, "enabled gain"), measure.largest(powers, "power")
 
 
 NAMES = ["v(p1)", "v(p2)", "v(p3)", "v(vdd)", "v(vddl)", "supply_current", "logic_current",

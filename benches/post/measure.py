@@ -128,6 +128,20 @@ def sidebands(time, value, carrier, offset, start, stop):
     return 20 * math.log10(max(lower, 1e-30) / centre), 20 * math.log10(max(upper, 1e-30) / centre)
 
 
+def largest(values, what):
+    """The largest of the values; none at all is an error."""
+    if not values:
+        raise MeasureError(f"no {what} was measured")
+    return max(values)
+
+
+def smallest(values, what):
+    """The smallest of the values; none at all is an error."""
+    if not values:
+        raise MeasureError(f"no {what} was measured")
+    return min(values)
+
+
 def fail(message):
     print(f"measure: {message}", file=sys.stderr)
     sys.exit(1)

@@ -1,6 +1,5 @@
 """Sidebands of the 50 MHz supply ripple around the 10 GHz carrier at P2 and P3."""
 
-
 import measure
 
 CARRIER = 10e9
@@ -8,13 +7,6 @@ RIPPLE = 50e6
 
 # 20 ns to settle, then four whole ripple periods
 START, STOP = 20e-9, 100e-9
-
-
-def worst(levels):
-    """The highest sideband."""
-    if not levels:
-        raise measure.MeasureError("no sideband")
-    return max(levels)
 
 
 def main(folder):
@@ -25,7 +17,7 @@ def main(folder):
         lower, upper = measure.sidebands(time, value, CARRIER, RIPPLE, START, STOP)
         print(f"sidebands at {port}: {lower:.2f} and {upper:.2f} dBc")
         levels += [lower, upper]
-    print(f"sideband_dbc = {worst(levels):.3f}")
+    print(f"sideband_dbc = {measure.largest(levels, 'sideband'):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Settle time of each mode change of the switching bench, and the worst."""
 
-
 import measure
 
 CARRIER = 10e9
@@ -19,22 +18,16 @@ EDGES = [
 ]
 
 
-def worst(times):
-    """The longest settle time."""
-    if not times:
-        raise measure.MeasureError("no settle time")
-    return max(times)
-
-
 def main(folder):
-    time, columns = measure.read_wrdata(folder / "switching.dat", ["v(p1)", "v(p2)", "v(p3)"])
-    waves = dict(zip(["v(p1)", "v(p2)", "v(p3)"], columns))
+    ports = ["v(p1)", "v(p2)", "v(p3)"]
+    time, columns = measure.read_wrdata(folder / "switching.dat", ports)
+    waves = dict(zip(ports, columns))
     times = []
     for edge, port, change in EDGES:
         settle = measure.settle_time(time, waves[port], CARRIER, edge, edge + 30e-9)
         print(f"settle {change} at {port}: {settle * 1e9:.3f} ns")
         times.append(settle)
-    print(f"settle_ns = {worst(times) * 1e9:.4f}")
+    print(f"settle_ns = {measure.largest(times, 'settle time') * 1e9:.4f}")
 
 
 if __name__ == "__main__":
