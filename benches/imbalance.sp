@@ -22,8 +22,7 @@ let phase = 0
 
 let vl = @vddl[dc]
 
-
-* OFF first: its operating point converges from scratch and starts the others.
+* OFF first
 op
 
 * DIV_DUAL

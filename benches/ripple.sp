@@ -28,7 +28,7 @@ let beta = 0
 let vl = @vddl[dc]
 let nominal = @vdd[dc]
 let state = 0
-* OFF first: its operating point converges from scratch and starts the others.
+* OFF first
 op
 while state < 2
   if state = 0

@@ -29,16 +29,14 @@ let isolation = 1000
 let loss = 1000
 let k = 1
 
-* OFF first: its operating point converges from scratch and starts the others.
+* OFF first
 op
 let bias_qc = v(xdut.xbias.collector) - v(xdut.xbias.cascode)
 let bias_qf = v(vdd) - v(xdut.vbce)
 let bias_qi = v(xdut.xbias.gate) - v(xdut.xbias.tail)
 echo "bias Vce (V): reference cascode $&bias_qc, pair $&v(xdut.xbias.cascode), helper follower $&bias_qf, vcas amplifier $&bias_qi, vbdet diode $&v(xdut.vbdet)"
 
-* States 1 to 6, each from the operating point of the one before, which
-* the latches of the drivers need to converge. Return loss counts from
-* 3 GHz, the third point on.
+* States 1 to 6. Return loss counts from 3 GHz, the third point on.
 while k < 7
   let x = fav[k]*vl
   alter vfa dc = $&x

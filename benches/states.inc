@@ -1,7 +1,6 @@
 * Control words of the seven states, in the order OFF, DIV_DUAL, DIV_P2,
 * DIV_P3, CMB_DUAL, CMB_P2, CMB_P3. The control sources start at 0 (OFF),
-* and benches step through the states with alter on their DC values, so
-* that each operating point starts from the one before.
+* and benches step through the states with alter on their DC values.
 vfa fa_in 0 0
 vra ra_in 0 0
 vfb fb_in 0 0
