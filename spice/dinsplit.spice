@@ -86,4 +86,7 @@ xdvddl vddl dvddl cap_cmim w=120e-6 l=120e-6
 xrvddl dvddl vss vss rppd w=10e-6 l=0.15e-6 b=0
 .ends dinsplit
 
-.param line_l=0.57n
+* Line inductors above the 50 ohm value (about 59 ohm with a 240 fF tap, cut-off near
+* 22 GHz), because the lower cut-off lifts 10 to 16 GHz and cancels the droop of the
+* constant-k lines; 0.57 nH gave 3.4 dB at ss_hot against 5.6 dB now.
+.param line_l=0.85n
