@@ -1,11 +1,16 @@
 dinsplit mu of every port pair in every state, 0.1 to 40 GHz
 .include spice/dinsplit.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/states.inc
+.include benches/package.inc
 
-* supplies and reference
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
+* Supplies and ground behind their packages, so the two paths share a real
+* supply and ground network. Node 0 is the chip's ground, where the ports
+* are referenced, and the board's ground lies behind the ground package.
+vdd vdd_pad board {vdd}
+xpackage_vdd vdd_pad vdd supply_package
+vddl vddl_pad board {vddl}
+xpackage_vddl vddl_pad vddl supply_package
+xpackage_vss board 0 ground_package
 iref vdd iref 100u
 
 * ports; the third port of each pair stays in its 50 ohm

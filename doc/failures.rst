@@ -96,3 +96,25 @@ Supply ripple larger in the transient than in the sweep
    -38.9 dBc: the gain moves 0.2 dB at 50 MHz. The regulator's loop crosses over near
    40 MHz and the bias mirror's PMOS gates are not tied to vdd at RF, so ripple reaches
    vbce. Row ``supply_ripple_transient`` stays open.
+
+Gain droop of 2.8 dB from 3 to 13 GHz at ss_hot
+   With 0.57 nH line inductors the path gain at ss_hot fell from 6.2 dB at 3 GHz to
+   3.44 dB at 13 GHz. The section's transconductance is flat over the band (50 mS at
+   ss_hot from bench ``core``'s sweep) and lossless inductors left the same droop,
+   so it lies in the constant-k lines themselves. Longer line inductors (0.85 nH, about
+   59 ohm with the 240 fF taps and a cut-off near 22 GHz) lift the upper band and
+   flatten it, and a 200 um series switch adds 0.4 dB. The smallest gain at ss_hot is
+   now 5.5 dB (sparam), with the return loss at 13.8 dB.
+
+mu of 0.05 at 21 GHz with packaged supplies
+   With the supplies and ground behind their packages, mu fell to 0.05 in DIV_DUAL at
+   ff_cold. The inductor model put its end capacitances on node 0, the bench's ground,
+   so once the chip's ground sat behind a bond wire every line inductor coupled the
+   lines to a node outside the chip. The model now has a ground terminal and every
+   instance ties it to vss; mu is back to 1.11 at ff_cold.
+
+No operating point with the ground behind its package
+   With the chip's ground as a node of its own behind the ground package, the
+   operating point at tt failed (NaN in a detector HBT's self-heating node). The
+   benches keep the chip's ground as node 0 and put the board's ground behind the
+   package instead, which is the same circuit.

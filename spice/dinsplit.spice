@@ -6,8 +6,8 @@
 * line resonates with its own ends above 40 GHz; the large one is damped by
 * its parallel resistor, so the feed stays above 100 ohm from 2 to 16 GHz.
 .subckt feed line vdd vss
-xsmall line mid ind L=0.3n
-xlarge mid vdd ind L=10n
+xsmall line mid vss ind L=0.3n
+xlarge mid vdd vss ind L=10n
 xdamp mid vdd vss rppd w=2e-6 l=2.2e-6 b=0
 .ends feed
 
@@ -39,27 +39,27 @@ xsw_b sw_b vddl vdd swg_b swbg_b vss sw_driver
 
 * common line, P1 at the section-1 end
 xblock_1 p1 c0 port_block
-xlc0 c0 c1 ind L={line_l/2}
-xlc1 c1 c2 ind L={line_l}
-xlc2 c2 c3 ind L={line_l/2}
+xlc0 c0 c1 vss ind L={line_l/2}
+xlc1 c1 c2 vss ind L={line_l}
+xlc2 c2 c3 vss ind L={line_l/2}
 xtc c3 vss term
 xfc c3 vdd vss feed
 
 * path A line, P2 at the section-2 end
 xta a3 vss term
 xfa a3 vdd vss feed
-xla0 a3 a1 ind L={line_l/2}
-xla1 a1 a2 ind L={line_l}
-xla2 a2 a0 ind L={line_l/2}
+xla0 a3 a1 vss ind L={line_l/2}
+xla1 a1 a2 vss ind L={line_l}
+xla2 a2 a0 vss ind L={line_l/2}
 xblock_a a0 as port_block
 xswitch_a p2 as swg_a swbg_a vss sw_pair
 
 * path B line, P3 at the section-2 end
 xtb b3 vss term
 xfb b3 vdd vss feed
-xlb0 b3 b1 ind L={line_l/2}
-xlb1 b1 b2 ind L={line_l}
-xlb2 b2 b0 ind L={line_l/2}
+xlb0 b3 b1 vss ind L={line_l/2}
+xlb1 b1 b2 vss ind L={line_l}
+xlb2 b2 b0 vss ind L={line_l/2}
 xblock_b b0 bs port_block
 xswitch_b p3 bs swg_b swbg_b vss sw_pair
 

@@ -6,10 +6,10 @@
 * ind_series and ind_parallel to keep Q at 10 or more up to 40 GHz.
 .param ind_series=40 ind_parallel={40/3}
 
-.subckt ind a b L=1n
+.subckt ind a b vss L=1n
 rs a mid {6.2831853e10*L/ind_series}
 l1 mid b {L}
 rp a b {6.2831853e10*L*ind_parallel}
-ca a 0 {5e-15*L/1e-9}
-cb b 0 {5e-15*L/1e-9}
+ca a vss {5e-15*L/1e-9}
+cb b vss {5e-15*L/1e-9}
 .ends ind
