@@ -1,5 +1,4 @@
 Detector slope, 10 GHz tone from -25 to -10 dBm in 1 dB steps
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * open-circuit amplitude of a 50 ohm source for a given available power
 .func volts(dbm) {sqrt(0.4*pow(10, dbm/10))}

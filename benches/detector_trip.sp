@@ -1,5 +1,4 @@
 Detector trip point, det_hi against the -16 and -26 dBm window edges
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * open-circuit amplitude of a 50 ohm source for a given available power
 .func volts(dbm) {sqrt(0.4*pow(10, dbm/10))}
@@ -79,7 +78,6 @@ while k < 5
   end
   let k = k + 1
 end
-echo "trip_errors = $&trip_errors"
 
 * settling after each step
 compose step_ns values 10 20 30 38
@@ -107,36 +105,50 @@ if settled
   echo "settle_ns = $&settle_ns"
 end
 
-* Margins at the comparator input (peak_tap - ref) against its own trip
-* point, the mean of the two ramp crossings so that its delay cancels.
-let high_input = -999
-let low_input = -999
-meas tran high_input avg input from=18n to=20n
-meas tran low_input avg input from=28n to=30n
+* The ramp passes -16 dBm on its way up and -26 dBm on its way down, so a
+* comparator that never trips on it (or never releases) is a wrong decision
+* too, and the margins are only measured where both crossings exist.
 let up = -999
 let down = -999
 meas tran up when v(det_hi)=$&half rise=1 td=46n
 meas tran down when v(det_hi)=$&half fall=1 td=74n
-if high_input = -999 or low_input = -999 or up = -999 or down = -999
-  echo "no trip point"
-  quit 1
+let crossings = 1
+if up = -999
+  echo "det_hi never rises on the ramp to -14 dBm"
+  let trip_errors = trip_errors + 1
+  let crossings = 0
 end
-let up_input = -999
-let down_input = -999
-let from = up - 0.5n
-let to = up + 0.5n
-meas tran up_input avg input from=$&from to=$&to
-let from = down - 0.5n
-let to = down + 0.5n
-meas tran down_input avg input from=$&from to=$&to
-if up_input = -999 or down_input = -999
-  echo "no input at the trip point"
-  quit 1
+if down = -999
+  echo "det_hi never falls on the ramp back to -28 dBm"
+  let trip_errors = trip_errors + 1
+  let crossings = 0
 end
-let trip_point = (up_input + down_input)/2
-let margin_high_mv = 1e3*(high_input - trip_point)
-let margin_low_mv = 1e3*(trip_point - low_input)
-echo "margin_high_mv = $&margin_high_mv"
-echo "margin_low_mv = $&margin_low_mv"
+echo "trip_errors = $&trip_errors"
+
+* Margins at the comparator input (peak_tap - ref) against its own trip
+* point, the mean of the two ramp crossings so that its delay cancels.
+if crossings
+  let high_input = -999
+  let low_input = -999
+  let up_input = -999
+  let down_input = -999
+  meas tran high_input avg input from=18n to=20n
+  meas tran low_input avg input from=28n to=30n
+  let from = up - 0.5n
+  let to = up + 0.5n
+  meas tran up_input avg input from=$&from to=$&to
+  let from = down - 0.5n
+  let to = down + 0.5n
+  meas tran down_input avg input from=$&from to=$&to
+  if high_input = -999 or low_input = -999 or up_input = -999 or down_input = -999
+    echo "no comparator input at the window edges"
+    quit 1
+  end
+  let trip_point = (up_input + down_input)/2
+  let margin_high_mv = 1e3*(high_input - trip_point)
+  let margin_low_mv = 1e3*(trip_point - low_input)
+  echo "margin_high_mv = $&margin_high_mv"
+  echo "margin_low_mv = $&margin_low_mv"
+end
 .endc
 .end

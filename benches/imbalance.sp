@@ -1,6 +1,5 @@
 dinsplit path imbalance in DIV_DUAL and CMB_DUAL, one mismatch sample
 .include spice/dinsplit.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/states.inc
 
 * supplies and reference

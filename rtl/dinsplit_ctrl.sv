@@ -92,8 +92,9 @@ module dinsplit_ctrl (
 
 endmodule
 
-// Co-simulation view with one input and one output vector, because Verilator reorders the ports of a
-// d_cosim module. The shim maps the first node of each d_cosim list to the most significant bit.
+// Co-simulation view with one input and one output vector, so the bit order on the d_cosim lists is
+// set by the vectors and not by the order of the ports. ngspice runs it in Icarus.
+// The shim maps the first node of each d_cosim list to the most significant bit.
 module dinsplit_ctrl_cosim (
     input  logic [7:0]  inputs,
     output logic [14:0] outputs
