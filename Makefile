@@ -6,7 +6,7 @@ CELLS := bda_core sw_pair cas_driver sw_driver bias detector
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/dinsplit.toml
 
-.PHONY: all netlists rtl function check signoff tests clean
+.PHONY: all netlists rtl function check signoff tests clean layout layout-png
 
 all: netlists rtl
 
@@ -26,6 +26,29 @@ build/netlists/%.spice: xschem/%.sch
 build/rtl/dinsplit_ctrl.vvp: rtl/dinsplit_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s dinsplit_ctrl_cosim -o $@ $<
+
+# Drawn cells: each device from the kit or a KLayout PCell, then the cell's
+# own Magic script places and wires them.
+LAYOUT_CELLS := sw_pair
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/%.pcells layout/common.tcl layout/pcell.py
+	@mkdir -p build/layout/pcells
+	@rm -f $@
+	while read name pcell params; do \
+	  $(KLAYOUT) -r layout/pcell.py -rd cell=$$name -rd pcell=$$pcell -rd params="$$params" \
+	    -rd out=build/layout/pcells/$$name.gds || exit 1; \
+	done < layout/$*.pcells
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "no layout from layout/$*.tcl; see build/layout/$*.log"; exit 1; }
+
+layout-png: $(LAYOUT_CELLS:%=layout/%.png)
+
+layout/%.png: build/layout/%.gds layout/png.py
+	$(KLAYOUT) -r layout/png.py -rd gds=$< -rd png=$@ -rd width=800
 
 function: netlists rtl
 	signoff sim $(CONFIG) function --corner tt

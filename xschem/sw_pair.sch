@@ -52,11 +52,3 @@ C {devices/lab_pin.sym} 400 270 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/rppd.sym} 500 240 0 0 {name=RDL w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 500 210 0 0 {name=l17 lab=line}
 C {devices/lab_pin.sym} 500 270 0 0 {name=l18 lab=vss}
-
-T {wire loads, until drawn} 700 120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 700 240 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 700 210 0 0 {name=l19 lab=port}
-C {devices/lab_pin.sym} 700 270 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 240 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 760 210 0 0 {name=l21 lab=line}
-C {devices/lab_pin.sym} 760 270 0 0 {name=l22 lab=vss}
