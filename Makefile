@@ -29,7 +29,7 @@ build/rtl/dinsplit_ctrl.vvp: rtl/dinsplit_ctrl.sv
 
 # Drawn cells: each device from the kit or a KLayout PCell, then the cell's
 # own Magic script places and wires them.
-LAYOUT_CELLS := sw_pair
+LAYOUT_CELLS := sw_pair bda_core
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

@@ -110,23 +110,3 @@ C {devices/lab_pin.sym} 640 330 0 0 {name=l34 lab=dbr}
 C {sg13g2_pr/rppd.sym} 720 300 0 0 {name=RDR w=10e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 270 0 0 {name=l35 lab=dbr}
 C {devices/lab_pin.sym} 720 330 0 0 {name=l36 lab=vss}
-
-T {wire loads, until drawn} 800 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 800 300 0 0 {name=CW1 model=cparasitic C=8f spiceprefix=X}
-C {devices/lab_pin.sym} 800 270 0 0 {name=l37 lab=pc}
-C {devices/lab_pin.sym} 800 330 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 860 300 0 0 {name=CW2 model=cparasitic C=8f spiceprefix=X}
-C {devices/lab_pin.sym} 860 270 0 0 {name=l39 lab=pi}
-C {devices/lab_pin.sym} 860 330 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 920 300 0 0 {name=CW3 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 920 270 0 0 {name=l41 lab=bf}
-C {devices/lab_pin.sym} 920 330 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 980 300 0 0 {name=CW4 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 980 270 0 0 {name=l43 lab=br}
-C {devices/lab_pin.sym} 980 330 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 300 0 0 {name=CW5 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 1040 270 0 0 {name=l45 lab=xf}
-C {devices/lab_pin.sym} 1040 330 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 300 0 0 {name=CW6 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 1100 270 0 0 {name=l47 lab=xr}
-C {devices/lab_pin.sym} 1100 330 0 0 {name=l48 lab=vss}
