@@ -63,8 +63,8 @@ proc row_y {row} {
 # Buses: collectors above the array, CE bases below it, all on Metal3
 set xf_bus {23.4 24.0}
 set xr_bus {24.8 25.4}
-set bf_bus {-4.6 -4.0}
-set br_bus {-6.0 -5.4}
+set bf_bus {-2.7 -2.3}
+set br_bus {-4.7 -4.3}
 
 proc line_end {kind type} {
     global xf_bus xr_bus bf_bus br_bus
@@ -85,20 +85,26 @@ for {set column 0} {$column < 10} {incr column} {
     set base_x [expr {$x + $side * 1.35}]
     set collector_x [expr {$x - $side * 1.35}]
 
+    # A cascode's collector line keeps 0.9 um from its emitter strip, which
+    # would otherwise add 4 fF between the line tap and the CE collectors.
+    if {$type eq "Q2" || $type eq "Q3"} {
+        set collector_x [expr {$x - $side * 1.9}]
+    }
+
     for {set row 0} {$row < 4} {incr row} {
         set y [row_y $row]
         place bda_core_npn $x $y
         rect metal1 [expr {min($x + $side * 0.9, $x + $side * 1.25)}] [expr {$y - 1.26}] \
             [expr {max($x + $side * 0.9, $x + $side * 1.25)}] [expr {$y - 1.02}]
         via1 [expr {$base_x - 0.1}] [expr {$y - 1.24}] [expr {$base_x + 0.1}] [expr {$y - 1.04}]
-        rect metal1 [expr {min($x - $side * 0.85, $x - $side * 1.25)}] [expr {$y + 1.01}] \
-            [expr {max($x - $side * 0.85, $x - $side * 1.25)}] [expr {$y + 1.25}]
+        rect metal1 [expr {min($x - $side * 0.85, $collector_x + $side * 0.1)}] [expr {$y + 1.01}] \
+            [expr {max($x - $side * 0.85, $collector_x + $side * 0.1)}] [expr {$y + 1.25}]
         via1 [expr {$collector_x - 0.1}] [expr {$y + 1.03}] [expr {$collector_x + 0.1}] [expr {$y + 1.23}]
 
         # CE emitter straight up to the vss plane
         if {$type eq "Q1" || $type eq "Q4"} {
-            via2 [expr {$x - 0.8}] [expr {$y - 0.66}] [expr {$x + 0.8}] [expr {$y + 0.64}]
-            via3 [expr {$x - 0.8}] [expr {$y - 0.66}] [expr {$x + 0.8}] [expr {$y + 0.64}]
+            via2 [expr {$x - 0.875}] [expr {$y - 0.735}] [expr {$x + 0.875}] [expr {$y + 0.72}]
+            via3 [expr {$x - 0.875}] [expr {$y - 0.735}] [expr {$x + 0.875}] [expr {$y + 0.72}]
         }
     }
 
@@ -107,10 +113,10 @@ for {set column 0} {$column < 10} {incr column} {
     set top_collector [expr {[row_y 3] + 1.28}]
     if {$type eq "Q1" || $type eq "Q4"} {
         lassign [line_end base $type] y1 y2
-        rect metal2 [expr {$base_x - 0.15}] $y1 [expr {$base_x + 0.15}] $top_base
+        rect metal2 [expr {$base_x - 0.1}] $y1 [expr {$base_x + 0.1}] $top_base
         via2 [expr {$base_x - 0.1}] [expr {$y1 + 0.05}] [expr {$base_x + 0.1}] [expr {$y2 - 0.05}]
         lassign [line_end collector $type] y1 y2
-        rect metal2 [expr {$collector_x - 0.15}] $bottom_collector [expr {$collector_x + 0.15}] $y2
+        rect metal2 [expr {$collector_x - 0.1}] $bottom_collector [expr {$collector_x + 0.1}] $y2
         via2 [expr {$collector_x - 0.1}] [expr {$y1 + 0.05}] [expr {$collector_x + 0.1}] [expr {$y2 - 0.05}]
     } else {
         # cascode: emitter strip up to its CE's collector bus
@@ -142,13 +148,13 @@ for {set column 1} {$column < 8} {incr column} {
 
 # vss: Metal4 over the array, a spine down to the strap under the big
 # capacitors' bottom plates, and a strap out to the cascode bypass dampers
-rect metal4 -28.8 -3.4 28.8 25.5
-rect metal4 -1.0 -13.85 1.0 -3.4
+rect metal4 -28.8 -0.8 28.8 22.6
+rect metal4 -1.0 -13.85 1.0 -0.8
 rect metal4 -55.25 -13.85 55.25 -12.55
 
 foreach mirror {1 -1} {
     # Q2's collector to pi through C1R's top plate
-    mrect metal2 -30.55 2.6 -27.3 3.5
+    mrect metal2 -30.55 2.6 -27.9 3.5
     mvias {via2 via3 via4} -30.5 2.6 -29.6 3.5
     topvia [mx -30.05] 3.05
     mrect metal6 -33.0 2.23 -29.23 3.87
@@ -171,7 +177,8 @@ foreach mirror {1 -1} {
 
     mplace bda_core_rd -45.0 25.2
     mvias {via1 via2 via3} -44.5 24.82 -35.5 25.02
-    mrect metal4 -45.0 24.6 -28.0 25.1
+    mrect metal4 -45.0 24.6 -27.8 25.1
+    mrect metal4 -28.8 22.0 -27.8 25.1
     mvias {via1 via2 via3 via4} -44.5 25.88 -35.5 26.08
     mrect metal5 -44.55 25.83 -35.45 27.5
 
@@ -201,7 +208,7 @@ pin pi metal6 -32.0 2.23 -31.0 3.87
 pin vcf metal1 -25.18 29.5 -23.22 30.0
 pin vcr metal1 23.22 29.5 25.18 30.0
 pin vbce metal2 -0.5 -9.17 0.5 -8.87
-pin vss metal4 -1.0 -8.0 1.0 -7.0
+pin vss metal4 -1.0 -0.8 1.0 0.0
 
 select top cell
 gds write build/layout/bda_core.gds
