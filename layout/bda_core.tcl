@@ -147,7 +147,15 @@ for {set column 1} {$column < 8} {incr column} {
 }
 
 # vss: Metal4 over the array, a spine down to the strap under the big
-# capacitors' bottom plates, and a strap out to the cascode bypass dampers
+# capacitors' bottom plates, and a strap out to the cascode bypass dampers.
+# The extraction carries no resistance, so the emitter and ground metal is
+# estimated here from the kit's values, typical / worst: Metal4 0.088 / 0.103
+# ohm per square, Via2 and Via3 9 / 20 ohm per cut. Each CE instance has 12
+# Via2 and 12 Via3 cuts over its Metal2 emitter pin, 1.5 / 3.3 ohm, so
+# 0.094 / 0.21 ohm per CE of 16. The kit cell's own 8 Via1 cuts under that pin
+# add 0.07 / 0.16 ohm per CE. The plane adds 0.015 / 0.018 ohm of shared
+# ground when vss is joined along its whole lower edge, and about
+# 0.10 / 0.12 ohm when it is joined at the 2 um vss label alone.
 rect metal4 -28.8 -0.8 28.8 22.6
 rect metal4 -1.0 -13.85 1.0 -0.8
 rect metal4 -55.25 -13.85 55.25 -12.55
