@@ -7,31 +7,31 @@ drc off
 
 # The cell is mirrored about x = 0. The forward cascode Q2, the reverse
 # coupling C1R and port pi are drawn on the left, and their mirror images
-# Q3, C1F and pc on the right. Procedures with an m take left-side x values
+# Q3, C1F and pc on the right. The side_ procedures take left-side x values
 # and draw them on the side that mirror selects (1 left, -1 right).
 set mirror 1
 
-proc mx {x} {
+proc side_x {x} {
     global mirror
     expr {$mirror * $x}
 }
 
-proc mrect {layer x1 y1 x2 y2} {
-    rect $layer [mx $x1] $y1 [mx $x2] $y2
+proc side_rect {layer x1 y1 x2 y2} {
+    rect $layer [side_x $x1] $y1 [side_x $x2] $y2
 }
 
-proc mplace {cell x y} {
+proc side_place {cell x y} {
     global mirror
     if {$mirror > 0} {
         place $cell $x $y
     } else {
-        place $cell [mx $x] $y h
+        place $cell [side_x $x] $y h
     }
 }
 
-proc mvias {layers x1 y1 x2 y2} {
+proc side_vias {layers x1 y1 x2 y2} {
     foreach layer $layers {
-        $layer [expr {min([mx $x1], [mx $x2])}] $y1 [expr {max([mx $x1], [mx $x2])}] $y2
+        $layer [expr {min([side_x $x1], [side_x $x2])}] $y1 [expr {max([side_x $x1], [side_x $x2])}] $y2
     }
 }
 
@@ -162,49 +162,49 @@ rect metal4 -55.25 -13.85 55.25 -12.55
 
 foreach mirror {1 -1} {
     # Q2's collector to pi through C1R's top plate
-    mrect metal2 -30.55 2.6 -27.9 3.5
-    mvias {via2 via3 via4} -30.5 2.6 -29.6 3.5
-    topvia [mx -30.05] 3.05
-    mrect metal6 -33.0 2.23 -29.23 3.87
-    mplace bda_core_c1 -44.0 -6.0
+    side_rect metal2 -30.55 2.6 -27.9 3.5
+    side_vias {via2 via3 via4} -30.5 2.6 -29.6 3.5
+    topvia [side_x -30.05] 3.05
+    side_rect metal6 -33.0 2.23 -29.23 3.87
+    side_place bda_core_c1 -44.0 -6.0
 
     # br bus into C1R's bottom plate
     set y1 [expr {$mirror > 0 ? [lindex $br_bus 0] : [lindex $bf_bus 0]}]
     set y2 [expr {$mirror > 0 ? [lindex $br_bus 1] : [lindex $bf_bus 1]}]
-    mvias {via3 via4} -31.0 [expr {$y1 + 0.05}] -30.1 [expr {$y2 - 0.05}]
-    mrect metal5 -32.0 $y1 -30.05 $y2
+    side_vias {via3 via4} -31.0 [expr {$y1 + 0.05}] -30.1 [expr {$y2 - 0.05}]
+    side_rect metal5 -32.0 $y1 -30.05 $y2
 
     # Q2's base bypass: RCF from vcf, CBF to RDF
-    mplace bda_core_rc -25.2 27.0
-    mvias {via1} -24.85 26.62 -24.65 26.82
-    mvias {via2 via3 via4} -25.2 25.8 -24.3 26.7
-    topvia [mx -24.75] 26.25
-    mrect metal6 -29.0 25.43 -23.93 30.0
-    mplace bda_core_cb -45.0 28.0
-    mrect metal1 -25.18 27.83 -23.22 30.0
+    side_place bda_core_rc -25.2 27.0
+    side_vias {via1} -24.85 26.62 -24.65 26.82
+    side_vias {via2 via3 via4} -25.2 25.8 -24.3 26.7
+    topvia [side_x -24.75] 26.25
+    side_rect metal6 -29.0 25.43 -23.93 30.0
+    side_place bda_core_cb -45.0 28.0
+    side_rect metal1 -25.18 27.83 -23.22 30.0
 
-    mplace bda_core_rd -45.0 25.2
-    mvias {via1 via2 via3} -44.5 24.82 -35.5 25.02
-    mrect metal4 -45.0 24.6 -27.8 25.1
-    mrect metal4 -28.8 22.0 -27.8 25.1
-    mvias {via1 via2 via3 via4} -44.5 25.88 -35.5 26.08
-    mrect metal5 -44.55 25.83 -35.45 27.5
+    side_place bda_core_rd -45.0 25.2
+    side_vias {via1 via2 via3} -44.5 24.82 -35.5 25.02
+    side_rect metal4 -45.0 24.6 -27.8 25.1
+    side_rect metal4 -28.8 22.0 -27.8 25.1
+    side_vias {via1 via2 via3 via4} -44.5 25.88 -35.5 26.08
+    side_rect metal5 -44.55 25.83 -35.45 27.5
 
     # CE base feed: RBR2 from the br bus, RBR1 from vbce, CMR on mr
-    mplace bda_core_rb2 -24.0 -9.8
-    mrect metal1 -23.98 -7.87 -23.02 [expr {$y2 + 0.05}]
-    mvias {via1 via2} -23.9 [expr {$y1 + 0.05}] -23.1 [expr {$y2 - 0.05}]
-    mplace bda_core_rb1 -26.5 -9.8
-    mrect metal1 -27.45 -10.23 -23.02 -9.93
-    mvias {via1 via2 via3 via4} -27.4 -10.5 -26.5 -9.6
-    topvia [mx -26.95] -10.05
-    mrect metal6 -27.77 -15.0 -26.13 -9.23
-    mvias {via1} -25.9 -9.12 -25.1 -8.92
-    mplace bda_core_cm -54.6 -66.0
+    side_place bda_core_rb2 -24.0 -9.8
+    side_rect metal1 -23.98 -7.87 -23.02 [expr {$y2 + 0.05}]
+    side_vias {via1 via2} -23.9 [expr {$y1 + 0.05}] -23.1 [expr {$y2 - 0.05}]
+    side_place bda_core_rb1 -26.5 -9.8
+    side_rect metal1 -27.45 -10.23 -23.02 -9.93
+    side_vias {via1 via2 via3 via4} -27.4 -10.5 -26.5 -9.6
+    topvia [side_x -26.95] -10.05
+    side_rect metal6 -27.77 -15.0 -26.13 -9.23
+    side_vias {via1} -25.9 -9.12 -25.1 -8.92
+    side_place bda_core_cm -54.6 -66.0
 
     # bottom plate strap to vss
-    mrect metal5 -55.2 -13.8 -2.4 -12.6
-    mvias {via4} -54.6 -13.6 -3.0 -12.8
+    side_rect metal5 -55.2 -13.8 -2.4 -12.6
+    side_vias {via4} -54.6 -13.6 -3.0 -12.8
 }
 
 # vbce between the two feeds
