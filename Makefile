@@ -6,7 +6,7 @@ CELLS := bda_core sw_pair cas_driver sw_driver bias detector
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/dinsplit.toml
 
-.PHONY: all netlists rtl function check signoff tests clean layout layout-png
+.PHONY: all netlists rtl function check signoff tests clean layout layout-png layout-signoff
 
 all: netlists rtl
 
@@ -49,6 +49,10 @@ layout-png: $(LAYOUT_CELLS:%=layout/%.png)
 
 layout/%.png: build/layout/%.gds layout/png.py
 	$(KLAYOUT) -r layout/png.py -rd gds=$< -rd png=$@ -rd width=800
+
+# each drawn cell on its own: DRC, LVS, extraction and its row
+layout-signoff: netlists layout
+	status=0; for cell in $(LAYOUT_CELLS); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
 
 function: netlists rtl
 	signoff sim $(CONFIG) function --corner tt
