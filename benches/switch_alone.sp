@@ -1,12 +1,17 @@
 sw_pair alone between 50 ohm terminations: insertion loss on, isolation off
+.include spice/dinsplit.spice
+
 * The source gives 2 V open-circuit, so a lossless path puts 1 V on the load.
+* The switch sits behind its port inductor, as at P2 and P3, which tunes out
+* the junction capacitance on the port side.
 
 .param on=1
 
 vsw sw 0 {on*vdd}
 vswb swb 0 {(1 - on)*vdd}
 vin source 0 dc 0 ac 2
-rin source port 50
+rin source pad 50
+xport pad port 0 ind L={port_l}
 xdut port line sw swb 0 sw_pair
 rload line 0 50
 

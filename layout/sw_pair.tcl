@@ -32,10 +32,10 @@ proc strip_via {x0 strip band} {
     rect via1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
 }
 
-# series switch, 40 fingers: even strips to line, odd ones to port
+# series switch, 32 fingers: even strips to line, odd ones to port
 place sw_pair_ms 0 0
-gate_bar 0 40
-for {set strip 0} {$strip <= 40} {incr strip} {
+gate_bar 0 32
+for {set strip 0} {$strip <= 32} {incr strip} {
     strip_via 0 $strip [expr {$strip % 2 ? $upper : $lower}]
 }
 
@@ -48,7 +48,7 @@ for {set strip 0} {$strip <= 12} {incr strip} {
 
 # port, line and tail bands
 rect metal2 0 2.8 50.5 4.7
-rect metal2 -3 0.3 33.5 2.2
+rect metal2 -3 0.3 27 2.2
 rect metal2 35 0.3 46.72 2.2
 
 # shunt load RT, turned upright beside the shunt switch

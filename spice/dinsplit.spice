@@ -50,24 +50,30 @@ xta a3 vss term
 xfa a3 vdd vss feed
 xla0 a3 a1 vss ind L={line_l/2}
 xla1 a1 a2 vss ind L={line_l}
-xla2 a2 a0 vss ind L={line_l/2}
+xla2 a2 a0 vss ind L={end_l}
 xblock_a a0 as port_block
-xswitch_a p2 as swg_a swbg_a vss sw_pair
+xport_a p2 pa vss ind L={port_l}
+xswitch_a pa as swg_a swbg_a vss sw_pair
 
 * path B line, P3 at the section-2 end
 xtb b3 vss term
 xfb b3 vdd vss feed
 xlb0 b3 b1 vss ind L={line_l/2}
 xlb1 b1 b2 vss ind L={line_l}
-xlb2 b2 b0 vss ind L={line_l/2}
+xlb2 b2 b0 vss ind L={end_l}
 xblock_b b0 bs port_block
-xswitch_b p3 bs swg_b swbg_b vss sw_pair
+xport_b p3 pb vss ind L={port_l}
+xswitch_b pb bs swg_b swbg_b vss sw_pair
 
 * sections
-xcore_a1 c1 a1 vcf_a vcr_a vbce vss bda_core
-xcore_a2 c2 a2 vcf_a vcr_a vbce vss bda_core
-xcore_b1 c1 b1 vcf_b vcr_b vbce vss bda_core
-xcore_b2 c2 b2 vcf_b vcr_b vbce vss bda_core
+xcore_a1 c1 a1 vcf_a vcr_a vbce ground_a1 bda_core
+rground_a1 ground_a1 vss {core_ground}
+xcore_a2 c2 a2 vcf_a vcr_a vbce ground_a2 bda_core
+rground_a2 ground_a2 vss {core_ground}
+xcore_b1 c1 b1 vcf_b vcr_b vbce ground_b1 bda_core
+rground_b1 ground_b1 vss {core_ground}
+xcore_b2 c2 b2 vcf_b vcr_b vbce ground_b2 bda_core
+rground_b2 ground_b2 vss {core_ground}
 
 * tap pads
 xpad_a1 a1 vss tap_pad
@@ -90,3 +96,16 @@ xrvddl dvddl vss vss rppd w=10e-6 l=0.15e-6 b=0
 * 22 GHz), because the lower cut-off lifts 10 to 16 GHz and cancels the droop of the
 * constant-k lines; 0.57 nH gave 3.4 dB at ss_hot against 5.6 dB now.
 .param line_l=0.85n
+
+* Emitter and ground metal of each drawn core, which the capacitance-only
+* extraction leaves out: the Metal4 plane with its Via2 and Via3 stacks above
+* the kit cell's emitter pin (0.21 ohm), the kit cell's own Via1 (0.16 ohm)
+* and the shared plane (0.02 ohm), at the kit's worst sheet and via figures.
+* The widths and cut counts are those of layout/bda_core.tcl.
+.param core_ground=0.39
+
+* Port ends of the path lines. The drawn switch puts about 60 fF on each side,
+* so a 0.15 nH inductor between the pad and the switch and a longer last line
+* inductor make it one more section of the line: return loss 14 dB instead of
+* 7.5 dB, and 0.4 dB more gain at ss_hot.
+.param port_l=0.15n end_l={0.7*line_l}

@@ -65,11 +65,11 @@ C {devices/lab_pin.sym} 400 30 0 0 {name=l20 lab=br}
 T {base feeds} -300 200 0 0 0.3 0.3 {}
 T {500 ohm from a node held by 4 pF: the base
 recovers in 0.2 ns from the kick of its own
-collector when the cascode turns on. The 100 ohm
-and 4 pF keep the shared vbce node, which the bias
+collector when the cascode turns on. The 134 ohm
+(0.5 um, the shortest rppd the rules allow) and 4 pF keep the shared vbce node, which the bias
 block drives from a follower, away from every
 base at RF} -300 225 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 400 0 0 {name=RBF1 w=1e-6 l=0.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 400 0 0 {name=RBF1 w=1.48e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -100 370 0 0 {name=l21 lab=vbce}
 C {devices/lab_pin.sym} -100 430 0 0 {name=l22 lab=mf}
 C {sg13g2_pr/rppd.sym} -40 400 0 0 {name=RBF2 w=1e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} -40 430 0 0 {name=l50 lab=bf}
 C {sg13g2_pr/cap_cmim.sym} 20 400 0 0 {name=CMF model=cap_cmim w=51.6e-6 l=51.6e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l51 lab=mf}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/rppd.sym} 100 400 0 0 {name=RBR1 w=1e-6 l=0.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 400 0 0 {name=RBR1 w=1.48e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 100 370 0 0 {name=l23 lab=vbce}
 C {devices/lab_pin.sym} 100 430 0 0 {name=l24 lab=mr}
 C {sg13g2_pr/rppd.sym} 160 400 0 0 {name=RBR2 w=1e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -90,15 +90,15 @@ C {devices/lab_pin.sym} 220 430 0 0 {name=l56 lab=vss}
 
 T {cascode bases} 300 200 0 0 0.3 0.3 {}
 T {100 ohm with the 0.5 pF bypass: 50 ps, so the
-driver's own edge sets the switching time; the 14 ohm
-damps the bypass against the base inductance} 300 225 0 0 0.2 0.2 {}
+driver's own edge sets the switching time; the 17 ohm
+(0.5 um long, the rules' shortest) damps the bypass against the base inductance} 300 225 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=RCF w=2e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l25 lab=vcf}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l26 lab=cbf}
 C {sg13g2_pr/cap_cmim.sym} 380 300 0 0 {name=CBF model=cap_cmim w=18.2e-6 l=18.2e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 380 270 0 0 {name=l27 lab=cbf}
 C {devices/lab_pin.sym} 380 330 0 0 {name=l28 lab=dbf}
-C {sg13g2_pr/rppd.sym} 460 300 0 0 {name=RDF w=10e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 300 0 0 {name=RDF w=11.5e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 460 270 0 0 {name=l29 lab=dbf}
 C {devices/lab_pin.sym} 460 330 0 0 {name=l30 lab=vss}
 C {sg13g2_pr/rppd.sym} 560 300 0 0 {name=RCR w=2e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -107,6 +107,6 @@ C {devices/lab_pin.sym} 560 330 0 0 {name=l32 lab=cbr}
 C {sg13g2_pr/cap_cmim.sym} 640 300 0 0 {name=CBR model=cap_cmim w=18.2e-6 l=18.2e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 640 270 0 0 {name=l33 lab=cbr}
 C {devices/lab_pin.sym} 640 330 0 0 {name=l34 lab=dbr}
-C {sg13g2_pr/rppd.sym} 720 300 0 0 {name=RDR w=10e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 300 0 0 {name=RDR w=11.5e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 270 0 0 {name=l35 lab=dbr}
 C {devices/lab_pin.sym} 720 330 0 0 {name=l36 lab=vss}

@@ -12,10 +12,11 @@ C {devices/ipin.sym} -540 -270 0 0 {name=p4 lab=swb sim_pinnumber=4}
 C {devices/iopin.sym} -540 -240 0 0 {name=p5 lab=vss sim_pinnumber=5}
 
 T {series switch} -60 -120 0 0 0.3 0.3 {}
-T {200 um: 8.4 ohm on, 0.4 dB more gain
-at ss_hot than 140 um; 86 fF off per side,
-and 5 um fingers keep the gate resistance low} -60 -95 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MS model=sg13_hv_nmos w=200u l=0.45u ng=40 m=1 spiceprefix=X}
+T {160 um: 10.5 ohm on. Drawn, its 32 fingers
+carry about 60 fF of junction per side, so wider
+loses more at 16 GHz than its lower on resistance
+gains; 5 um fingers keep the gate resistance low} -60 -95 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MS model=sg13_hv_nmos w=160u l=0.45u ng=32 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=port}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=gs}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=line}
@@ -34,7 +35,7 @@ C {devices/lab_pin.sym} 560 -30 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 560 30 0 0 {name=l10 lab=vss}
 
 T {gate resistors} -60 120 0 0 0.3 0.3 {}
-T {0.3 ns with each gate's capacitance,
+T {0.25 to 0.3 ns with each gate's capacitance,
 and they float the gates at RF} -60 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 240 0 0 {name=RGS w=0.5e-6 l=1.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 210 0 0 {name=l11 lab=sw}
