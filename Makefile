@@ -6,7 +6,7 @@ CELLS := bda_core sw_pair cas_driver sw_driver bias detector
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/dinsplit.toml
 
-.PHONY: all netlists rtl function check signoff tests clean layout layout-png layout-signoff
+.PHONY: all netlists rtl function crossings check signoff tests clean layout layout-png layout-signoff
 
 all: netlists rtl
 
@@ -54,8 +54,16 @@ layout/%.png: build/layout/%.gds layout/png.py
 layout-signoff: netlists layout
 	status=0; for cell in $(LAYOUT_CELLS); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
 
-function: netlists rtl
+function: netlists rtl layout
 	signoff sim $(CONFIG) function --corner tt
+
+# each block's short bench at the corners that cross the specification's
+# ranges, outside CI (doc/corners.rst)
+CROSSINGS := ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives
+CROSSING_BENCHES := core feed bias sparam stability ripple detector_trip
+crossings: netlists rtl layout
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  --out build/signoff/crossings
 
 # Python for the measurement tests, in a folder of its own
 PYTHON ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
@@ -68,10 +76,10 @@ $(VENV)/bin/pytest:
 tests: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	signoff run $(CONFIG)
 
-check: netlists tests signoff
+check: netlists layout tests signoff layout-signoff
 
 clean:
 	rm -rf build
