@@ -20,29 +20,41 @@ let amplitude = 0
 let phase = 0
 
 let vl = @vddl[dc]
+compose dual values 1 4
+let j = 0
+let k = 0
+let x = 0
+let ratio = 0
 
 * OFF first
 op
 
-* DIV_DUAL
-alter vfa dc = $&vl
-alter vfb dc = $&vl
-alter vsa dc = $&vl
-alter vsb dc = $&vl
-sp lin 29 2e9 16e9
-let ratio = s_2_1/s_3_1
-let amplitude = vecmax(abs(db(ratio)))
-let phase = vecmax(abs(atan(imag(ratio)/real(ratio))))*180/3.14159265
-
-* CMB_DUAL; the ratio stays near 1, so the arctangent never wraps
-alter vfa dc = 0
-alter vfb dc = 0
-alter vra dc = $&vl
-alter vrb dc = $&vl
-sp lin 29 2e9 16e9
-let ratio = s_1_2/s_1_3
-let amplitude = max(amplitude, vecmax(abs(db(ratio))))
-let phase = max(phase, vecmax(abs(atan(imag(ratio)/real(ratio))))*180/3.14159265)
+* DIV_DUAL (state 1), then CMB_DUAL (state 4) from the state table. The
+* ratio of the two paths stays near 1, so the arctangent never wraps.
+while j < 2
+  let k = dual[j]
+  let x = fav[k]*vl
+  alter vfa dc = $&x
+  let x = rav[k]*vl
+  alter vra dc = $&x
+  let x = fbv[k]*vl
+  alter vfb dc = $&x
+  let x = rbv[k]*vl
+  alter vrb dc = $&x
+  let x = sav[k]*vl
+  alter vsa dc = $&x
+  let x = sbv[k]*vl
+  alter vsb dc = $&x
+  sp lin 29 2e9 16e9
+  if fav[k] > 0
+    let ratio = s_2_1/s_3_1
+  else
+    let ratio = s_1_2/s_1_3
+  end
+  let amplitude = max(amplitude, vecmax(abs(db(ratio))))
+  let phase = max(phase, vecmax(abs(atan(imag(ratio)/real(ratio))))*180/3.14159265)
+  let j = j + 1
+end
 
 let amplitude_db = amplitude
 let phase_deg = phase

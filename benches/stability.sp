@@ -22,12 +22,6 @@ xdut p1 p2 p3 vdd vddl 0 iref fwd_a rev_a fwd_b rev_b sw_a sw_b det_p det_n det_
 
 .control
 set num_threads=1
-compose fav values 0 1 1 0 0 0 0
-compose rav values 0 0 0 0 1 1 0
-compose fbv values 0 1 0 1 0 0 0
-compose rbv values 0 0 0 0 1 0 1
-compose sav values 0 1 1 0 1 1 0
-compose sbv values 0 1 0 1 1 0 1
 let mu = 1000
 let k = 0
 let vl = @vddl[dc]
