@@ -17,29 +17,36 @@ rclock clk_source clk 50
 vreset rst_n_source vss pwl(0 0 4.975n 0 5.025n {vddl})
 rreset rst_n_source rst_n 50
 
-* Once the bias has settled, the beam controller decodes OFF, DIV_DUAL, DIV_P2 and DIV_P3
-* (applied at 77.5, 87.5 and 97.5 ns), then runs the self-test from 107.5 ns with the tone at
-* P2, and again from 187.5 ns with src_p3 high and the tone at P3.
-vmode1 mode1_source vss pwl(0 0 84.975n 0 85.025n {vddl} 179.975n {vddl} 180.025n 0)
+* Once the bias is ready, the beam controller decodes OFF, DIV_DUAL, DIV_P2 and DIV_P3 (inputs
+* from ready, on the next clock edge 2.5 ns later), then runs the self-test with the tone at
+* P2 from ready + 32.5 ns, and again from ready + 112.5 ns with src_p3 high and the tone at
+* P3. ready is a multiple of 5 ns, halfway between clock edges, and the post script reads it
+* from function.timing.
+.param ready=75n
+.csparam ready={ready}
+vmode1 mode1_source vss pwl(0 0 {ready+9.975n} 0 {ready+10.025n} {vddl} {ready+104.975n} {vddl}
++ {ready+105.025n} 0)
 rmode1 mode1_source mode1 50
-vmode0 mode0_source vss pwl(0 0 74.975n 0 75.025n {vddl} 84.975n {vddl} 85.025n 0 94.975n 0 95.025n {vddl} 179.975n {vddl} 180.025n 0)
+vmode0 mode0_source vss pwl(0 0 {ready-0.025n} 0 {ready+0.025n} {vddl} {ready+9.975n} {vddl}
++ {ready+10.025n} 0 {ready+19.975n} 0 {ready+20.025n} {vddl} {ready+104.975n} {vddl} {ready+105.025n} 0)
 rmode0 mode0_source mode0 50
 vmode2 mode2_source vss 0
 rmode2 mode2_source mode2 50
-vtest test_en_source vss pwl(0 0 104.975n 0 105.025n {vddl} 179.975n {vddl} 180.025n 0 184.975n 0 185.025n {vddl})
+vtest test_en_source vss pwl(0 0 {ready+29.975n} 0 {ready+30.025n} {vddl} {ready+104.975n} {vddl}
++ {ready+105.025n} 0 {ready+109.975n} 0 {ready+110.025n} {vddl})
 rtest test_en_source test_en 50
-vport src_p3_source vss pwl(0 0 179.975n 0 180.025n {vddl})
+vport src_p3_source vss pwl(0 0 {ready+104.975n} 0 {ready+105.025n} {vddl})
 rport src_p3_source src_p3 50
 
 xctrl clk rst_n test_en src_p3 mode2 mode1 mode0 det_hi
 + fwd_a rev_a fwd_b rev_b sw_a sw_b done pass
 + result6 result5 result4 result3 result2 result1 result0 vddl vss ctrl
 
-* 10 GHz tone, -20 dBm available (63.2 mV open-circuit behind 50 ohm): at P1 until 107.5 ns,
-* at P2 until 182.5 ns, then at P3
-btone_1 tone_1 vss v = 0.0632*sin(6.2831853e10*time)*(time < 107.5n)
-btone_2 tone_2 vss v = 0.0632*sin(6.2831853e10*time)*(time >= 107.5n)*(time < 182.5n)
-btone_3 tone_3 vss v = 0.0632*sin(6.2831853e10*time)*(time >= 182.5n)
+* 10 GHz tone, -20 dBm available (63.2 mV open-circuit behind 50 ohm): at P1 until the first
+* self-test, at P2 through it, then at P3
+btone_1 tone_1 vss v = 0.0632*sin(6.2831853e10*time)*(time < {ready+32.5n})
+btone_2 tone_2 vss v = 0.0632*sin(6.2831853e10*time)*(time >= {ready+32.5n})*(time < {ready+107.5n})
+btone_3 tone_3 vss v = 0.0632*sin(6.2831853e10*time)*(time >= {ready+107.5n})
 rsource_1 tone_1 p1 50
 rsource_2 tone_2 p2 50
 rsource_3 tone_3 p3 50
@@ -56,11 +63,13 @@ ctester_n det_n vss 10p
 .control
 set num_threads=1
 save v(p1) v(p2) v(p3) v(vdd) v(vddl) v(fwd_a) v(rev_a) v(fwd_b) v(rev_b) v(sw_a) v(sw_b) v(done) v(pass) v(det_hi) i(vsupply) i(vlogic)
-tran 5p 260n 0 5p
+let length_s = ready + 185n
+echo "ready = $&ready" > function.timing
+tran 5p $&length_s 0 5p
 
 * A run that stops short prints no figure.
 let stop_time = time[length(time) - 1]
-if stop_time < 259.99n
+if stop_time < length_s - 10p
   echo "transient stopped at $&stop_time"
   quit 1
 end

@@ -21,17 +21,37 @@ STATES = {
 }
 CONTROLS = ["v(fwd_a)", "v(rev_a)", "v(fwd_b)", "v(rev_b)", "v(sw_a)", "v(sw_b)"]
 
-# The state expected in each window (start, stop), and the port that carries the tone.
-# The decoder applies modes at 77.5, 87.5 and 97.5 ns; each self-test applies its seven
-# states two clocks apart from 107.5 and 187.5 ns and returns to OFF with done.
 SELF_TEST = ["OFF", "DIV_DUAL", "DIV_P2", "DIV_P3", "CMB_DUAL", "CMB_P2", "CMB_P3"]
-WINDOWS = [(67.5e-9, 77.5e-9, "OFF", "p1"), (77.5e-9, 87.5e-9, "DIV_DUAL", "p1"),
-           (87.5e-9, 97.5e-9, "DIV_P2", "p1"), (97.5e-9, 107.5e-9, "DIV_P3", "p1")]
-WINDOWS += [(107.5e-9 + 10e-9 * k, 117.5e-9 + 10e-9 * k, state, "p2") for k, state in enumerate(SELF_TEST)]
-WINDOWS += [(187.5e-9 + 10e-9 * k, 197.5e-9 + 10e-9 * k, state, "p3") for k, state in enumerate(SELF_TEST)]
 
-# done and pass are read just before each test ends or is left
-VERDICTS = [179e-9, 259e-9]
+
+def windows(ready):
+    """The state expected in each window (start, stop), and the port that carries the tone.
+
+    The deck changes the mode inputs from ready (applied on the clock edge 2.5 ns later),
+    and each self-test applies its seven states two clocks apart from ready + 32.5 ns and
+    ready + 112.5 ns, and returns to OFF with done.
+    """
+    first = ready + 2.5e-9
+    spans = [(first - 10e-9, "OFF"), (first, "DIV_DUAL"), (first + 10e-9, "DIV_P2"), (first + 20e-9, "DIV_P3")]
+    result = [(start, start + 10e-9, state, "p1") for start, state in spans]
+    for begin, source in ((first + 30e-9, "p2"), (first + 110e-9, "p3")):
+        result += [(begin + 10e-9 * k, begin + 10e-9 * (k + 1), state, source) for k, state in enumerate(SELF_TEST)]
+    return result
+
+
+def verdicts(ready):
+    """done and pass are read just before each test ends or is left."""
+    return [ready + 104e-9, ready + 184e-9]
+
+
+def read_ready(path):
+    """The deck's ready time, from the line 'ready = SECONDS' that it writes."""
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() == "ready":
+            return float(value)
+    raise ValueError(f"no ready time in {path}")
+
 
 ENABLED_DB = 4.0
 DISABLED_DB = -20.0
@@ -58,11 +78,11 @@ def gain_db(time, value, start, stop):
     return 20 * math.log10(max(2 * amplitude / SOURCE, 1e-30))
 
 
-def evaluate(time, waves):
+def evaluate(time, waves, ready):
     controls = [waves[name] for name in CONTROLS]
     vddl = waves["v(vddl)"]
     errors, gains, powers = 0, [], []
-    for start, stop, expected, source in WINDOWS:
+    for start, stop, expected, source in windows(ready):
         state = state_at(controls, vddl, np.searchsorted(time, stop - 1e-9))
         if state != expected:
             print(f"{start * 1e9:.1f} ns: state {state}, expected {expected}")
@@ -83,7 +103,7 @@ def evaluate(time, waves):
         power = np.mean(waves["v(vdd)"][window] * waves["supply_current"][window]
                         + vddl[window] * waves["logic_current"][window])
         powers.append(power * 1e3)
-    for moment in VERDICTS:
+    for moment in verdicts(ready):
         index = np.searchsorted(time, moment)
         done = waves["v(done)"][index] > vddl[index] / 2
         passed = waves["v(pass)"][index] > vddl[index] / 2
@@ -98,8 +118,9 @@ NAMES = ["v(p1)", "v(p2)", "v(p3)", "v(vdd)", "v(vddl)", "supply_current", "logi
 
 
 def main(folder):
+    ready = read_ready(folder / "function.timing")
     time, columns = measure.read_wrdata(folder / "function.dat", NAMES)
-    errors, gain, power = evaluate(time, dict(zip(NAMES, columns)))
+    errors, gain, power = evaluate(time, dict(zip(NAMES, columns)), ready)
     print(f"state_errors = {errors}")
     print(f"gain_min_db = {gain:.3f}")
     print(f"power_mw = {power:.3f}")
