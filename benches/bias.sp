@@ -52,7 +52,7 @@ xrd10 de10 vss vss rppd w=1e-6 l=3.6e-6 b=0 m=1
 * loop instead (RLS for the helper, RC for vcas). A replica of that resistor
 * converts the test voltage into the current, so it must keep the cell's w and l.
 vtesthelper testhelper 0 dc 0 ac 0
-xreplicahelper testhelper replicahelper vss rppd w=0.5e-6 l=24e-6 b=0 m=1
+xreplicahelper testhelper replicahelper vss rppd w=0.5e-6 l=4.6e-6 b=0 m=1
 vreplicahelper replicahelper 0 0
 fhelper xbias.collector xbias.follower vreplicahelper 1
 ihelper 0 xbias.follower dc 0 ac 0
@@ -61,6 +61,8 @@ xreplicavcas testvcas replicavcas vss rppd w=0.5e-6 l=39.1e-6 b=0 m=1
 vreplicavcas replicavcas 0 0
 fvcas vcas xbias.sense vreplicavcas 1
 ivcas 0 xbias.sense dc 0 ac 0
+
+.option warn=1 maxwarns=1000
 
 .control
 set num_threads=1

@@ -22,14 +22,14 @@ C {devices/lab_pin.sym} 180 160 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 160 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {100 uA into the PMOS diode} 330 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 320 0 0 {name=MN2 model=sg13_hv_nmos w=60u l=1u ng=30 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 320 0 0 {name=MN2 model=sg13_hv_nmos w=240u l=1u ng=120 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 220 290 0 1 {name=l9 sig_type=std_logic lab=vbce}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l10 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 350 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 320 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {600 uA: 43 ohm at vbce, so the idle CEs' base
-currents move it little, and the load's pole stays
-above the helper crossover} 330 290 0 0 0.2 0.2 {}
+T {2.4 mA, 600 uA in each QF: about 11 ohm at vbce,
+so the 50 MHz ripple that the sections' C1 couples
+into their bases moves vbce little} 330 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 480 0 0 {name=MN3 model=sg13_hv_nmos w=2u l=1u ng=1 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 220 450 0 1 {name=l13 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 180 480 0 0 {name=l14 sig_type=std_logic lab=iref}
@@ -42,12 +42,12 @@ C {devices/lab_pin.sym} 180 640 0 0 {name=l18 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 670 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 640 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {120 uA tail, for the pass device's slew} 330 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=MN5 model=sg13_hv_nmos w=2u l=1u ng=1 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=MN5 model=sg13_hv_nmos w=10u l=1u ng=5 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 220 770 0 1 {name=l21 sig_type=std_logic lab=follower}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l22 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 830 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 800 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {20 uA through RLS} 330 770 0 0 0.2 0.2 {}
+T {100 uA through RLS} 330 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 960 0 0 {name=MN6 model=sg13_hv_nmos w=20u l=1u ng=10 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 220 930 0 1 {name=l25 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 180 960 0 0 {name=l26 sig_type=std_logic lab=iref}
@@ -61,13 +61,13 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l30 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l31 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {unit finger 10u/1u at 20 uA} 1030 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 160 0 0 {name=MP1 model=sg13_hv_pmos w=260u l=1u ng=26 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 160 0 0 {name=MP1 model=sg13_hv_pmos w=118u l=0.5u ng=20 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 880 160 0 0 {name=l34 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 880 160 0 0 {name=l34 sig_type=std_logic lab=ptat}
 C {devices/lab_pin.sym} 920 190 0 1 {name=l35 sig_type=std_logic lab=collector}
 C {devices/lab_pin.sym} 920 160 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {500 uA for the pair plus 20 uA for RLS, wide for
-0.3 V at ss_cold} 1030 130 0 0 0.2 0.2 {}
+T {2.5 x MP4: the pair's 500 uA at 27 C. Short, so
+ptat comes up fast, and wide for 0.3 V at ss_cold} 1030 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 320 0 0 {name=MP2 model=sg13_hv_pmos w=50u l=1u ng=5 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 920 290 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 320 0 0 {name=l38 sig_type=std_logic lab=pbias}
@@ -104,33 +104,26 @@ C {sg13g2_pr/cap_cmim.sym} 1600 640 0 0 {name=CFF model=cap_cmim w=8e-6 l=8e-6 s
 C {devices/lab_pin.sym} 1600 610 0 1 {name=l55 sig_type=std_logic lab=vbce}
 C {devices/lab_pin.sym} 1600 670 0 1 {name=l56 sig_type=std_logic lab=base}
 T {96 fF lifts the pole of RREF and the pair's base
-above the helper crossover, 61 to 75 deg at
-ff_cold} 1730 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RLS w=0.5e-6 l=24e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
+above the helper crossover} 1730 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RLS w=0.5e-6 l=4.6e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1600 770 0 1 {name=l57 sig_type=std_logic lab=collector}
 C {devices/lab_pin.sym} 1600 830 0 1 {name=l58 sig_type=std_logic lab=follower}
-T {12.4k x 20 uA keeps QC out of saturation. The
-bias bench breaks the helper loop across it} 1730 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1600 960 0 0 {name=QF model=npn13G2 Nx=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 930 0 1 {name=l59 sig_type=std_logic lab=vdd}
+T {2.5k x 100 uA keeps QC out of saturation, and the
+pole with the followers' bases stays near 1 GHz.
+The bias bench breaks the helper loop across it} 1730 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 960 0 0 {name=QF[3:0] model=npn13G2 Nx=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 930 0 1 {name=l59 sig_type=std_logic lab=clean}
 C {devices/lab_pin.sym} 1580 960 0 0 {name=l60 sig_type=std_logic lab=follower}
 C {devices/lab_pin.sym} 1620 990 0 1 {name=l61 sig_type=std_logic lab=vbce}
 C {devices/lab_pin.sym} 1620 960 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {beta helper} 1730 930 0 0 0.2 0.2 {}
+T {beta helper, four so that each stays below
+the knee at 600 uA} 1730 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 1120 0 0 {name=CC1 model=cap_cmim w=70.7e-6 l=70.7e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1600 1090 0 1 {name=l63 sig_type=std_logic lab=collector}
 C {devices/lab_pin.sym} 1600 1150 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {4 x 7.5 pF set the helper crossover near 40 MHz,
-below the pole of the sections' 4 pF base filters} 1730 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1280 0 0 {name=CC2 model=cap_cmim w=70.7e-6 l=70.7e-6 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 1600 1250 0 1 {name=l65 sig_type=std_logic lab=collector}
-C {devices/lab_pin.sym} 1600 1310 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 1440 0 0 {name=CC3 model=cap_cmim w=70.7e-6 l=70.7e-6 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 1600 1410 0 1 {name=l201 sig_type=std_logic lab=collector}
-C {devices/lab_pin.sym} 1600 1470 0 1 {name=l202 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 1600 0 0 {name=CC4 model=cap_cmim w=70.7e-6 l=70.7e-6 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 1600 1570 0 1 {name=l203 sig_type=std_logic lab=collector}
-C {devices/lab_pin.sym} 1600 1630 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {7.5 pF puts the helper crossover at 110 to 225 MHz,
+so the loop still works against supply ripple at
+50 MHz, and the node slews 80 mV/ns at start-up} 1730 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 0 0 0 {name=RA w=0.5e-6 l=39.1e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 2300 -30 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2300 30 0 1 {name=l68 sig_type=std_logic lab=reference}
@@ -197,8 +190,8 @@ C {devices/lab_pin.sym} 920 770 0 1 {name=l305 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l306 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 830 0 1 {name=l307 sig_type=std_logic lab=collector}
 C {devices/lab_pin.sym} 920 800 0 1 {name=l308 sig_type=std_logic lab=vss}
-T {start-up of the helper: lifts the 30 pF collector
-node past its first volt at once; off at the DC point,
+T {start-up of the helper: lifts the collector node
+past its first volt at once; off at the DC point,
 where the node sits near 1.9 V} 1030 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 3000 0 0 0 {name=QD model=npn13G2 Nx=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -30 0 1 {name=l105 sig_type=std_logic lab=vbdet}
@@ -248,3 +241,90 @@ C {sg13g2_pr/cap_cpara.sym} 1400 2180 0 0 {name=CW11 model=cparasitic C=5f spice
 C {devices/lab_pin.sym} 1400 2150 0 1 {name=l133 sig_type=std_logic lab=emitter}
 C {devices/lab_pin.sym} 1400 2210 0 1 {name=l134 sig_type=std_logic lab=vss}
 T {estimated wire loads} 200 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 0 0 0 {name=MP3 model=sg13_hv_pmos w=100u l=1u ng=10 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 3720 -30 0 1 {name=l401 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3680 0 0 0 {name=l402 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 3720 30 0 1 {name=l403 sig_type=std_logic lab=widlar}
+C {devices/lab_pin.sym} 3720 0 0 1 {name=l404 sig_type=std_logic lab=vdd}
+T {200 uA from the reference into QW1} 3830 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 160 0 0 {name=MP6 model=sg13_hv_pmos w=50u l=0.5u ng=10 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 3720 130 0 1 {name=l405 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3680 160 0 0 {name=l406 sig_type=std_logic lab=ptat}
+C {devices/lab_pin.sym} 3720 190 0 1 {name=l407 sig_type=std_logic lab=widlar}
+C {devices/lab_pin.sym} 3720 160 0 1 {name=l408 sig_type=std_logic lab=vdd}
+T {copy of MP4 into QW1 as well, so that I1 follows I2
+and the current comes close to proportional to T.
+MP3 keeps the cell out of its zero-current state} 3830 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 3700 320 0 0 {name=QW1 model=npn13G2 Nx=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 290 0 1 {name=l409 sig_type=std_logic lab=widlar}
+C {devices/lab_pin.sym} 3680 320 0 0 {name=l410 sig_type=std_logic lab=widlar}
+C {devices/lab_pin.sym} 3720 350 0 1 {name=l411 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3720 320 0 1 {name=l412 sig_type=std_logic lab=vss}
+T {Widlar diode, 400 uA at 27 C} 3830 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 3700 480 0 0 {name=QW2[7:0] model=npn13G2 Nx=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 450 0 1 {name=l413 sig_type=std_logic lab=drop}
+C {devices/lab_pin.sym} 3680 480 0 0 {name=l414 sig_type=std_logic lab=widlar}
+C {devices/lab_pin.sym} 3720 510 0 1 {name=l415 sig_type=std_logic lab=degen}
+C {devices/lab_pin.sym} 3720 480 0 1 {name=l416 sig_type=std_logic lab=vss}
+T {eight times QW1 at a quarter of its current:
+VT ln(16 I1/I2) across RW} 3830 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3700 640 0 0 {name=RW w=4e-6 l=5.6e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 3700 610 0 1 {name=l417 sig_type=std_logic lab=degen}
+C {devices/lab_pin.sym} 3700 670 0 1 {name=l418 sig_type=std_logic lab=vss}
+T {373 ohm: I2 is 200 uA at 27 C, 160 uA at -40 C
+and 230 uA at 85 C} 3830 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3700 800 0 0 {name=RH w=0.5e-6 l=4.7e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 3700 770 0 1 {name=l419 sig_type=std_logic lab=ptat}
+C {devices/lab_pin.sym} 3700 830 0 1 {name=l420 sig_type=std_logic lab=drop}
+T {2.5k x 200 uA keeps QW2 near 1 V of Vce} 3830 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 960 0 0 {name=MP4 model=sg13_hv_pmos w=50u l=0.5u ng=10 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 3720 930 0 1 {name=l421 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3680 960 0 0 {name=l422 sig_type=std_logic lab=ptat}
+C {devices/lab_pin.sym} 3720 990 0 1 {name=l423 sig_type=std_logic lab=ptat}
+C {devices/lab_pin.sym} 3720 960 0 1 {name=l424 sig_type=std_logic lab=vdd}
+T {diode of I2} 3830 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3700 1120 0 0 {name=CPT model=cap_cmim w=26e-6 l=26e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 3700 1090 0 1 {name=l425 sig_type=std_logic lab=ptat}
+C {devices/lab_pin.sym} 3700 1150 0 1 {name=l426 sig_type=std_logic lab=vdd}
+T {1 pF holds ptat to vdd at 50 MHz. Without it MP1
+passes about half the supply ripple into the
+helper's collector node} 3830 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 1280 0 0 {name=MP5 model=sg13_hv_pmos w=50u l=1u ng=5 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 3720 1250 0 1 {name=l427 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3680 1280 0 0 {name=l428 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 3720 1310 0 1 {name=l429 sig_type=std_logic lab=collector}
+C {devices/lab_pin.sym} 3720 1280 0 1 {name=l430 sig_type=std_logic lab=vdd}
+T {100 uA from the reference for RLS, so that only
+the pair's share follows temperature} 3830 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3700 1440 0 0 {name=RQ w=2e-6 l=1e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 3700 1410 0 1 {name=l431 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3700 1470 0 1 {name=l432 sig_type=std_logic lab=clean}
+T {165 ohm drops 0.4 V, so QF sees about 1.3 V
+(1.4 V at ff_cold) against its 1.6 V limit} 3830 1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3700 1600 0 0 {name=CQ model=cap_cmim w=70.7e-6 l=70.7e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 3700 1570 0 1 {name=l433 sig_type=std_logic lab=clean}
+C {devices/lab_pin.sym} 3700 1630 0 1 {name=l434 sig_type=std_logic lab=vss}
+T {7.5 pF bypass of the followers' collectors} 3830 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1520 2180 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2150 0 1 {name=l435 sig_type=std_logic lab=widlar}
+C {devices/lab_pin.sym} 1520 2210 0 1 {name=l436 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1640 2180 0 0 {name=CW13 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1640 2150 0 1 {name=l437 sig_type=std_logic lab=degen}
+C {devices/lab_pin.sym} 1640 2210 0 1 {name=l438 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1760 2180 0 0 {name=CW14 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1760 2150 0 1 {name=l439 sig_type=std_logic lab=drop}
+C {devices/lab_pin.sym} 1760 2210 0 1 {name=l440 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1880 2180 0 0 {name=CW15 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1880 2150 0 1 {name=l441 sig_type=std_logic lab=ptat}
+C {devices/lab_pin.sym} 1880 2210 0 1 {name=l442 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2000 2180 0 0 {name=CW16 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 2000 2150 0 1 {name=l443 sig_type=std_logic lab=clean}
+C {devices/lab_pin.sym} 2000 2210 0 1 {name=l444 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3700 1760 0 0 {name=CFT model=cap_cmim w=4.2e-6 l=4.2e-6 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 3700 1730 0 1 {name=l461 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3700 1790 0 1 {name=l462 sig_type=std_logic lab=base}
+T {26 fF gives the pair the sections' feed-through. Each
+CE base takes the line's ripple through C1 and 600 ohm,
+and the pair takes the same through CFT and RREF (1/8 of
+C1, 8 x 600), so the helper loop moves vbce against it.
+At 50 MHz this cuts the sections' current ripple by 2.5x} 3830 1730 0 0 0.2 0.2 {}
