@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l30 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l31 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {unit finger 10u/1u at 20 uA} 1030 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 160 0 0 {name=MP1 model=sg13_hv_pmos w=118u l=0.5u ng=20 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 160 0 0 {name=MP1 model=sg13_hv_pmos w=119u l=0.5u ng=20 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 160 0 0 {name=l34 sig_type=std_logic lab=ptat}
 C {devices/lab_pin.sym} 920 190 0 1 {name=l35 sig_type=std_logic lab=collector}
@@ -118,12 +118,12 @@ C {devices/lab_pin.sym} 1620 990 0 1 {name=l61 sig_type=std_logic lab=vbce}
 C {devices/lab_pin.sym} 1620 960 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {beta helper, four so that each stays below
 the knee at 600 uA} 1730 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1120 0 0 {name=CC1 model=cap_cmim w=70.7e-6 l=70.7e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1600 1120 0 0 {name=CC1 model=cap_cmim w=57.7e-6 l=57.7e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1600 1090 0 1 {name=l63 sig_type=std_logic lab=collector}
 C {devices/lab_pin.sym} 1600 1150 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {7.5 pF puts the helper crossover at 110 to 225 MHz,
-so the loop still works against supply ripple at
-50 MHz, and the node slews 80 mV/ns at start-up} 1730 1090 0 0 0.2 0.2 {}
+T {5 pF puts the helper crossover at 140 to 280 MHz,
+so the loop still acts on supply ripple at 50 MHz,
+and the node slews about 0.1 V/ns at start-up} 1730 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 0 0 0 {name=RA w=0.5e-6 l=39.1e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 2300 -30 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2300 30 0 1 {name=l68 sig_type=std_logic lab=reference}
