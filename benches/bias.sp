@@ -62,6 +62,8 @@ vreplicavcas replicavcas 0 0
 fvcas vcas xbias.sense vreplicavcas 1
 ivcas 0 xbias.sense dc 0 ac 0
 
+* Safe-operating-area warnings. Only the load's off reverse cascodes should
+* warn, at vdd with their bases held low through 100 ohm (BVcer, not BVceo).
 .option warn=1 maxwarns=1000
 
 .control

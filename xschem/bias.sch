@@ -27,9 +27,9 @@ C {devices/lab_pin.sym} 220 290 0 1 {name=l9 sig_type=std_logic lab=vbce}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l10 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 350 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 320 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {2.4 mA, 600 uA in each QF: about 11 ohm at vbce,
-so the 50 MHz ripple that the sections' C1 couples
-into their bases moves vbce little} 330 290 0 0 0.2 0.2 {}
+T {2.4 mA, 600 uA in each QF. The followers' 11 ohm
+keep the pole of the sections' 32 pF of base filters
+far above the helper crossover} 330 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 480 0 0 {name=MN3 model=sg13_hv_nmos w=2u l=1u ng=1 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 220 450 0 1 {name=l13 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 180 480 0 0 {name=l14 sig_type=std_logic lab=iref}
@@ -108,8 +108,9 @@ above the helper crossover} 1730 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RLS w=0.5e-6 l=4.6e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1600 770 0 1 {name=l57 sig_type=std_logic lab=collector}
 C {devices/lab_pin.sym} 1600 830 0 1 {name=l58 sig_type=std_logic lab=follower}
-T {2.5k x 100 uA keeps QC out of saturation, and the
-pole with the followers' bases stays near 1 GHz.
+T {2.5k x 100 uA keeps QC out of saturation, and its
+pole with the followers' bases stays far above the
+crossover.
 The bias bench breaks the helper loop across it} 1730 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1600 960 0 0 {name=QF[3:0] model=npn13G2 Nx=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 930 0 1 {name=l59 sig_type=std_logic lab=clean}
@@ -266,8 +267,8 @@ C {devices/lab_pin.sym} 3720 450 0 1 {name=l413 sig_type=std_logic lab=drop}
 C {devices/lab_pin.sym} 3680 480 0 0 {name=l414 sig_type=std_logic lab=widlar}
 C {devices/lab_pin.sym} 3720 510 0 1 {name=l415 sig_type=std_logic lab=degen}
 C {devices/lab_pin.sym} 3720 480 0 1 {name=l416 sig_type=std_logic lab=vss}
-T {eight times QW1 at a quarter of its current:
-VT ln(16 I1/I2) across RW} 3830 450 0 0 0.2 0.2 {}
+T {eight times QW1's area at half its current, so
+RW carries VT ln 16} 3830 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3700 640 0 0 {name=RW w=4e-6 l=5.6e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 3700 610 0 1 {name=l417 sig_type=std_logic lab=degen}
 C {devices/lab_pin.sym} 3700 670 0 1 {name=l418 sig_type=std_logic lab=vss}
@@ -286,9 +287,8 @@ T {diode of I2} 3830 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3700 1120 0 0 {name=CPT model=cap_cmim w=26e-6 l=26e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 3700 1090 0 1 {name=l425 sig_type=std_logic lab=ptat}
 C {devices/lab_pin.sym} 3700 1150 0 1 {name=l426 sig_type=std_logic lab=vdd}
-T {1 pF holds ptat to vdd at 50 MHz. Without it MP1
-passes about half the supply ripple into the
-helper's collector node} 3830 1090 0 0 0.2 0.2 {}
+T {1 pF holds ptat to vdd at 50 MHz. Without it the
+supply ripple at vbce nearly doubles} 3830 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3700 1280 0 0 {name=MP5 model=sg13_hv_pmos w=50u l=1u ng=5 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 3720 1250 0 1 {name=l427 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3680 1280 0 0 {name=l428 sig_type=std_logic lab=pbias}
@@ -327,4 +327,5 @@ T {26 fF gives the pair the sections' feed-through. Each
 CE base takes the line's ripple through C1 and 600 ohm,
 and the pair takes the same through CFT and RREF (1/8 of
 C1, 8 x 600), so the helper loop moves vbce against it.
-At 50 MHz this cuts the sections' current ripple by 2.5x} 3830 1730 0 0 0.2 0.2 {}
+At 50 MHz this cuts the sections' current ripple
+about threefold} 3830 1730 0 0 0.2 0.2 {}
