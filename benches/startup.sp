@@ -1,6 +1,6 @@
 Dinsplit bias: start-up with the sections in DIV_DUAL, both power-up orders
 
-* Each copy has its own supplies. The drivers see forward as soon as vddl
+* One copy for each power-up order. The drivers see forward as soon as vddl
 * is up, so the sections draw their current while the bias is still starting.
 
 * vdd and iref first, vddl at 3 to 4 ns, as in the function bench
