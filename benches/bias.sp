@@ -1,4 +1,5 @@
 Dinsplit bias: beta-helper and vcas loop gains with the sections as load
+.include spice/dinsplit.spice
 
 * supplies
 vsup supply 0 {vdd}
@@ -15,10 +16,15 @@ xbias iref vdd vbce vcas vbdet vss bias
 xforward cf vss vcas vcas sg13_hv_pmos w=20u l=0.45u ng=4 m=1
 xreverse cr vdd vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=1
 vsection vddload path1 0
-xcore1 vddload path1 cf cr vbce vss bda_core
-xcore2 vddload vddload cf cr vbce vss bda_core
-xcore3 vddload vddload cf cr vbce vss bda_core
-xcore4 vddload vddload cf cr vbce vss bda_core
+* each with its emitter and ground metal, as in the top level
+xcore1 vddload path1 cf cr vbce ground1 bda_core
+rground1 ground1 vss {core_ground}
+xcore2 vddload vddload cf cr vbce ground2 bda_core
+rground2 ground2 vss {core_ground}
+xcore3 vddload vddload cf cr vbce ground3 bda_core
+rground3 ground3 vss {core_ground}
+xcore4 vddload vddload cf cr vbce ground4 bda_core
+rground4 ground4 vss {core_ground}
 
 * detector sinks
 vdetector detectorsupply 0 {vddl}

@@ -1,6 +1,5 @@
 dinsplit supply ripple sidebands from gain and phase across vdd +-20 mV at 10 GHz
 .include spice/dinsplit.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/states.inc
 
 * supplies and reference

@@ -1,4 +1,5 @@
 Dinsplit bias: start-up with the sections in DIV_DUAL, both power-up orders
+.include spice/dinsplit.spice
 
 * One copy for each power-up order. The drivers see forward as soon as vddl
 * is up, so the sections draw their current while the bias is still starting.
@@ -13,10 +14,14 @@ xbias_a iref_a vdd_a vbce_a vcas_a vbdet_a 0 bias
 xdriver_a1 vddl_a 0 vddl_a vdd_a vcas_a cf_a1 cr_a1 0 cas_driver
 xdriver_a2 vddl_a 0 vddl_a vdd_a vcas_a cf_a2 cr_a2 0 cas_driver
 vsection_a vdd_a path_a 0
-xcore_a1 vdd_a path_a cf_a1 cr_a1 vbce_a 0 bda_core
-xcore_a2 vdd_a vdd_a cf_a1 cr_a1 vbce_a 0 bda_core
-xcore_a3 vdd_a vdd_a cf_a2 cr_a2 vbce_a 0 bda_core
-xcore_a4 vdd_a vdd_a cf_a2 cr_a2 vbce_a 0 bda_core
+xcore_a1 vdd_a path_a cf_a1 cr_a1 vbce_a ground_a1 bda_core
+rground_a1 ground_a1 0 {core_ground}
+xcore_a2 vdd_a vdd_a cf_a1 cr_a1 vbce_a ground_a2 bda_core
+rground_a2 ground_a2 0 {core_ground}
+xcore_a3 vdd_a vdd_a cf_a2 cr_a2 vbce_a ground_a3 bda_core
+rground_a3 ground_a3 0 {core_ground}
+xcore_a4 vdd_a vdd_a cf_a2 cr_a2 vbce_a ground_a4 bda_core
+rground_a4 ground_a4 0 {core_ground}
 
 * vddl first, vdd and iref at 3 to 4 ns, as in the switching bench
 vsupply_b supply_b 0 pwl(0 0 3n 0 4n {vdd})
@@ -28,10 +33,14 @@ xbias_b iref_b vdd_b vbce_b vcas_b vbdet_b 0 bias
 xdriver_b1 vddl_b 0 vddl_b vdd_b vcas_b cf_b1 cr_b1 0 cas_driver
 xdriver_b2 vddl_b 0 vddl_b vdd_b vcas_b cf_b2 cr_b2 0 cas_driver
 vsection_b vdd_b path_b 0
-xcore_b1 vdd_b path_b cf_b1 cr_b1 vbce_b 0 bda_core
-xcore_b2 vdd_b vdd_b cf_b1 cr_b1 vbce_b 0 bda_core
-xcore_b3 vdd_b vdd_b cf_b2 cr_b2 vbce_b 0 bda_core
-xcore_b4 vdd_b vdd_b cf_b2 cr_b2 vbce_b 0 bda_core
+xcore_b1 vdd_b path_b cf_b1 cr_b1 vbce_b ground_b1 bda_core
+rground_b1 ground_b1 0 {core_ground}
+xcore_b2 vdd_b vdd_b cf_b1 cr_b1 vbce_b ground_b2 bda_core
+rground_b2 ground_b2 0 {core_ground}
+xcore_b3 vdd_b vdd_b cf_b2 cr_b2 vbce_b ground_b3 bda_core
+rground_b3 ground_b3 0 {core_ground}
+xcore_b4 vdd_b vdd_b cf_b2 cr_b2 vbce_b ground_b4 bda_core
+rground_b4 ground_b4 0 {core_ground}
 
 .option method=gear
 .control

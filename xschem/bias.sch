@@ -86,13 +86,13 @@ out 15% low} 1730 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1600 160 0 0 {name=QR1 model=npn13G2 Nx=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 130 0 1 {name=l45 sig_type=std_logic lab=cascode}
 C {devices/lab_pin.sym} 1580 160 0 0 {name=l46 sig_type=std_logic lab=base}
-C {devices/lab_pin.sym} 1620 190 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 190 0 1 {name=l47 sig_type=std_logic lab=pair_emitter}
 C {devices/lab_pin.sym} 1620 160 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {250 uA, the CE instance's density} 1730 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1600 320 0 0 {name=QR2 model=npn13G2 Nx=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 290 0 1 {name=l49 sig_type=std_logic lab=cascode}
 C {devices/lab_pin.sym} 1580 320 0 0 {name=l50 sig_type=std_logic lab=base}
-C {devices/lab_pin.sym} 1620 350 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 350 0 1 {name=l51 sig_type=std_logic lab=pair_emitter}
 C {devices/lab_pin.sym} 1620 320 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {250 uA, the CE instance's density} 1730 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 480 0 0 {name=RREF w=1e-6 l=18.3e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
@@ -329,3 +329,9 @@ and the pair takes the same through CFT and RREF (1/8 of
 C1, 8 x 600), so the helper loop moves vbce against it.
 At 50 MHz this cuts the sections' current ripple
 about threefold} 3830 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 480 0 0 {name=RPE w=100e-6 l=0.9e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1800 450 0 1 {name=l200 sig_type=std_logic lab=pair_emitter}
+C {devices/lab_pin.sym} 1800 510 0 1 {name=l201 sig_type=std_logic lab=vss}
+T {3.1 ohm, eight times the emitter and ground
+metal of a drawn core (0.39 ohm, top level), so
+the pair keeps the CE's own degeneration} 1900 450 0 0 0.2 0.2 {}
