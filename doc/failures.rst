@@ -95,7 +95,7 @@ Supply ripple larger in the transient than in the sweep
    The sweep of vdd by +-20 mV gives -58.8 dBc at tt, but the 50 MHz transient gives
    -38.9 dBc: the gain moves 0.2 dB at 50 MHz. The regulator's loop crosses over near
    40 MHz and the bias mirror's PMOS gates are not tied to vdd at RF, so ripple reaches
-   vbce. Row ``supply_ripple_transient`` stays open.
+   vbce. The two entries on supply ripple below give the fix.
 
 Gain droop of 2.8 dB from 3 to 13 GHz at ss_hot
    With 0.57 nH line inductors the path gain at ss_hot fell from 6.2 dB at 3 GHz to
@@ -118,3 +118,85 @@ No operating point with the ground behind its package
    operating point at tt failed (NaN in a detector HBT's self-heating node). The
    benches keep the chip's ground as node 0 and put the board's ground behind the
    package instead, which is the same circuit.
+
+The kit's npn13G2 fails the DRC deck without its device texts
+   The first core drawing had 160 CntB.h1 and 40 nSDB.e markers, all inside the kit's
+   npn13G2 cells. The deck knows an npn13G2 by its texts on layer 63 (the device name and
+   E) and leaves it out of both rules, and the script that copied the kit cell had cleared
+   every text. Kit cells now keep their layer 63 texts, and LVS still matches.
+
+TopMetal1 width at a capacitor's corner
+   A TopMetal1 feed that overlapped the bypass capacitor's top plate by 0.4 um left a
+   0.8 um step between the two shapes, which TM1.a (1.64 um) counts as width. The feed
+   now overlaps the plate by 2 um.
+
+Base resistors shorter than the kit allows
+   RBF1 and RBR1 (0.25 um) and RDF and RDR (0.4 um) were under the 0.5 um minimum length
+   of rppd (Rppd.e). The PCell draws 0.5 um, so LVS refused the core. They are now
+   w=1.48u l=0.5u (134 ohm, as before) and w=11.5u l=0.5u (17.4 ohm, as before).
+
+Base wiring costs the section 7 % of its transconductance
+   The first core drawing put 28 fF on each CE base, and the section's line-to-line
+   transconductance fell from 62.4 to 57.5 mS at tt. The base buses now sit next to the
+   array, 2 um apart, with 0.2 um lines: 24.8 fF and 58.0 mS. About 2 fF of that is the
+   kit cell's base strips and 2.7 fF is C1's bottom plate, so a 16-instance CE on this
+   pitch stays near 20 fF.
+
+The port switch loses 0.9 dB more at 16 GHz once drawn
+   The extracted 200 um switch gave 2.61 dB of insertion loss at 16 GHz at tt against
+   1.68 dB for the schematic, and the circuit's return loss fell from 15 to 7.5 dB and
+   its gain at ss_hot to 3.8 dB. The wiring accounts for 0.18 dB. The rest is the series
+   switch: simulated as 40 single fingers with the drawn junction areas it shows 150 fF
+   at its channel node, where the kit's device with ng=40 shows 12 fF. A multi-finger MOS
+   in a schematic therefore carries too little junction capacitance in ngspice. The
+   switch is now 160 um (32 fingers), with a 0.15 nH inductor between the pad and the
+   switch and the last line inductor at 0.7 of a section, so the switch becomes one more
+   section of the line: return loss 14.4 dB and gain 4.2 dB at ss_hot, extracted.
+
+Supply ripple from the sections' own C1 feed-through
+   With vbce held by an ideal source in a trial run, the 50 MHz transient still gave
+   -44.4 dBc at tt. Each CE base takes the line's ripple through C1 and its 600 ohm
+   feed, about 0.036 of vdd at 50 MHz, so a clean vbce alone cannot reach -45 dBc.
+   The bias reference pair now takes the same feed-through from vdd, 26 fF into its
+   base behind RREF (1/8 of C1 behind 8 x 600 ohm), and the helper loop moves vbce
+   against it. ripple_tran went from -38.9 to -56.5 dBc at tt.
+
+Supply ripple through a slow helper loop
+   The helper loop crossed over near 40 MHz, so at 50 MHz nothing held the collector
+   node against ripple, and the follower's collector sat on vdd. The collector node now
+   carries 5 pF instead of 30 pF, the follower is four instances at 2.4 mA with RLS at
+   2.5 kohm, and the loop crosses over at 140 to 280 MHz with 52 to 56 degrees. A 1 pF
+   capacitor holds the PTAT mirror's gate to vdd.
+
+Beta helper past vce_max
+   QF sat at 1.68 V of Vce (1.75 V at ff_cold) with its collector on vdd and a 12.4 kohm
+   base feed. Its collector now comes from vdd through 165 ohm with a 7.5 pF bypass, at
+   1.3 to 1.4 V, and the bias bench shows no warning from the bias block at ff_cold and
+   ss_hot.
+
+Bias slow to start
+   The 30 pF helper collector node slewed at 17 mV/ns on 520 uA, so vbce settled 70 to
+   96 ns after power-up. With 5 pF, the section current is within 2 % by 27 to 39 ns
+   after vdd is up at every corner, in both power-up orders (bench ``startup``).
+
+Slow PTAT gate at ss_cold
+   The first PTAT cell ran at 100 uA, and with its 1 pF bypass and a 1 um MP1 it took
+   about 30 ns to pull its gate down at ss_cold, so the section current settled 53 ns
+   after vdd. The cell now runs at 200 uA and MP1 is 0.5 um long.
+
+Start-up tail from a filtered cascode base
+   A 10 kohm, 2 pF filter on QC's base cut the 50 MHz ripple a little more, but the
+   reference pair's Vce then followed vcas with a 20 ns lag, and at ff_cold the section
+   current crept by 2.5 % from 45 to 150 ns after power-up. The filter was removed.
+
+Section current low at cold with a constant share in the PTAT mirror
+   While MP1 also carried RLS's 100 uA, the pair got its PTAT share less a constant, and
+   the section fell to 3.0 mA at ss_cold. MP5 now supplies RLS from the reference, so MP1
+   feeds the pair alone.
+
+Sections 4 % low behind their ground metal
+   The drawn core's emitter and ground metal (0.39 ohm at the top level) lowered each
+   section's current by about 4 % against the bias reference pair, whose emitters went
+   straight to vss, and cost 0.16 dB at ss_hot. The pair's emitters now share a 3 ohm
+   rppd, eight times the core's metal for an eighth of the current, and the section runs
+   4.01 mA at tt again.
