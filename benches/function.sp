@@ -22,7 +22,7 @@ rreset rst_n_source rst_n 50
 * P2 from ready + 32.5 ns, and again from ready + 112.5 ns with src_p3 high and the tone at
 * P3. ready is a multiple of 5 ns, halfway between clock edges, and the post script reads it
 * from function.timing.
-.param ready=75n
+.param ready=50n
 .csparam ready={ready}
 vmode1 mode1_source vss pwl(0 0 {ready+9.975n} 0 {ready+10.025n} {vddl} {ready+104.975n} {vddl}
 + {ready+105.025n} 0)
