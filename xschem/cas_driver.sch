@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 620 200 0 0 {name=l34 lab=sb_f}
 C {devices/lab_pin.sym} 660 230 0 1 {name=l35 lab=ea_f}
 C {devices/lab_pin.sym} 660 200 0 1 {name=l36 lab=vdd}
 T {rising-edge boost: 12 um pull a latch node
-up once the other side has fallen; the series
+up once the other side has fallen. The series
 device opens about 0.2 ns after the node
 is high, so at the next edge the cascodes
 fight only the 2 um loads} 680 240 0 0 0.15 0.15 {}
@@ -132,9 +132,9 @@ C {devices/lab_pin.sym} 660 570 0 1 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l82 lab=vcr}
 C {devices/lab_pin.sym} 660 630 0 1 {name=l83 lab=vcr_n}
 C {devices/lab_pin.sym} 660 600 0 1 {name=l84 lab=vdd}
-T {senses the other output; its PMOS
-sees 0.4 V at most, so it stays off;
-12 um so the NAND sees it within 0.1 ns} 680 640 0 0 0.15 0.15 {}
+T {senses the other output. Its PMOS sees
+0.4 V at most, so it stays off, and 12 um
+let the NAND see the release within 0.1 ns} 680 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 600 0 0 {name=MSNF model=sg13_hv_nmos w=6u l=0.45u ng=2 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 570 0 1 {name=l85 lab=vcr_n}
 C {devices/lab_pin.sym} 940 600 0 0 {name=l86 lab=vcr}
