@@ -1,6 +1,5 @@
 dinsplit drivers: cascode-base and switch-gate edges into their real loads
 .include spice/dinsplit.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies, vddl first
 vground vss 0 0

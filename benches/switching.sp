@@ -1,6 +1,5 @@
 dinsplit mode switching with the supply kick, 10 GHz at -20 dBm
 .include spice/dinsplit.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Supplies and ground behind their packages, vddl up before vdd and iref.
 * The other power-up order runs in the function bench.

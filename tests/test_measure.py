@@ -146,4 +146,4 @@ def test_smallest_in_both_orders():
 def test_bench_scripts_load():
     import ripple_tran
     import switching
-    assert switching.EDGES and ripple_tran.STOP > ripple_tran.START
+    assert switching.STATES and ripple_tran.STOP > ripple_tran.START

@@ -165,27 +165,30 @@ C {devices/lab_pin.sym} 2280 1120 0 0 {name=l88 sig_type=std_logic lab=load}
 C {devices/lab_pin.sym} 2320 1150 0 1 {name=l89 sig_type=std_logic lab=load}
 C {devices/lab_pin.sym} 2320 1120 0 1 {name=l90 sig_type=std_logic lab=vdd}
 T {diode load, 30 uA} 2430 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 480 0 0 {name=MPASS model=sg13_hv_pmos w=120u l=1u ng=24 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 480 0 0 {name=MPASS model=sg13_hv_pmos w=240u l=1u ng=48 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 920 450 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 480 0 0 {name=l92 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 920 510 0 1 {name=l93 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 920 480 0 1 {name=l94 sig_type=std_logic lab=vdd}
-T {8 x ML1: about 1 mA at full slew} 1030 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 1280 0 0 {name=CR1 model=cap_cmim w=73e-6 l=73e-6 spiceprefix=X m=1}
+T {16 x ML1: about 2 mA at full slew, so the
+larger reservoir still settles in 55 ns} 1030 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 1280 0 0 {name=CR1 model=cap_cmim w=146e-6 l=146e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 2300 1250 0 1 {name=l95 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 2300 1310 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {2 x 8 pF reservoir: a direction change draws about
-1.2 pC, 75 mV, and the rail still comes up in 20 ns} 2430 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 1440 0 0 {name=CR2 model=cap_cmim w=73e-6 l=73e-6 spiceprefix=X m=1}
+T {2 x 32 pF reservoir: four cascode bases switching
+sag vcas by 50 mV; with 16 pF the sag was 0.17 V and
+held the gain 0.8 dB low for 10 ns after the change} 2430 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 1440 0 0 {name=CR2 model=cap_cmim w=146e-6 l=146e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 2300 1410 0 1 {name=l97 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 2300 1470 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 640 0 0 {name=MSTART model=sg13_hv_nmos w=100u l=0.45u ng=20 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 640 0 0 {name=MSTART model=sg13_hv_nmos w=300u l=0.45u ng=60 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 920 610 0 1 {name=l301 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 640 0 0 {name=l302 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 670 0 1 {name=l303 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 920 640 0 1 {name=l304 sig_type=std_logic lab=vss}
-T {start-up: charges vcas to about vdd - 1.1 V in a
-few ns at power-up, then sits off with 0.4 V of Vgs} 1030 610 0 0 0.2 0.2 {}
+T {start-up: charges the 64 pF on vcas to about
+vdd - 1.1 V in a few ns at power-up, then sits off
+with 0.4 V of Vgs} 1030 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 800 0 0 {name=MSTARTC model=sg13_hv_nmos w=10u l=0.45u ng=2 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 920 770 0 1 {name=l305 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l306 sig_type=std_logic lab=vdd}
