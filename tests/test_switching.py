@@ -96,12 +96,11 @@ def test_worst_in_both_orders(tmp_path, capsys, slow):
     assert any(line.startswith("worst:") and slow in line.split(" to ")[-1] for line in lines)
 
 
-def test_first_change_left_out_while_the_bias_starts(tmp_path, capsys):
-    _, worst, lines = run(tmp_path, capsys, DELAYS, corner="ss_cold")
-    assert worst == pytest.approx(1.2, abs=0.1)
-    assert any("not judged" in line and "OFF to DIV_DUAL" in line for line in lines)
-    _, worst, _ = run(tmp_path, capsys, DELAYS, corner="ff_cold")
+@pytest.mark.parametrize("corner", ["ss_cold", "ss_hot", "ff_cold", "tt"])
+def test_first_change_is_judged_at_every_corner(tmp_path, capsys, corner):
+    _, worst, lines = run(tmp_path, capsys, DELAYS, corner=corner)
     assert worst == pytest.approx(1.6, abs=0.1)
+    assert not any("not judged" in line for line in lines)
 
 
 def test_state_held_too_short_fails(tmp_path, capsys):

@@ -1,6 +1,5 @@
 """Settle time of each mode change of the switching bench, and the worst."""
 
-import os
 
 import numpy as np
 
@@ -33,11 +32,6 @@ OUTPUTS = {
     "CMB_P2": ["port_1"],
     "CMB_P3": ["port_1"],
 }
-
-# The bias is still starting at the first change on these corners, so that change is
-# printed but left out of the worst until the start-up is faster.
-BIAS_STARTING = {"ss_cold", "ss_hot"}
-
 
 def changes(time, controls):
     """Control edges as (time, state before, state after), found where the control word changes.
@@ -100,15 +94,10 @@ def main(folder):
     time, columns = measure.read_wrdata(folder / "switching.dat", PORTS + CONTROLS)
     waves = dict(zip(PORTS, columns[:len(PORTS)]))
     edges = changes(time, columns[len(PORTS):])
-    corner = os.environ.get("SIGNOFF_CORNER", "")
     judged = []
-    for change, port, settle, index in settle_times(time, waves, edges):
-        note = ""
-        if index == 0 and corner in BIAS_STARTING:
-            note = " (first change, bias still starting, not judged)"
-        else:
-            judged.append((settle, change, port))
-        print(f"settle {change} at {port}: {settle * 1e9:.3f} ns{note}")
+    for change, port, settle, _ in settle_times(time, waves, edges):
+        judged.append((settle, change, port))
+        print(f"settle {change} at {port}: {settle * 1e9:.3f} ns")
     worst = measure.largest(judged, "settle time")
     print(f"worst: {worst[1]} at {worst[2]}")
     print(f"settle_ns = {worst[0] * 1e9:.4f}")
