@@ -1,6 +1,5 @@
 """Settle time of each mode change of the switching bench, and the worst."""
 
-
 import numpy as np
 
 import measure
