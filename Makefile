@@ -59,10 +59,11 @@ function: netlists rtl layout
 
 # each block's short bench at the corners that cross the specification's
 # ranges, outside CI (doc/corners.rst)
+JOBS ?= 4
 CROSSINGS := ss_cold_high,ff_hot_low,ss_fast_passives,ff_slow_passives
-CROSSING_BENCHES := core feed bias sparam stability ripple detector_trip
+CROSSING_BENCHES := core feed bias startup driver sparam stability ripple detector_trip
 crossings: netlists rtl layout
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	  --out build/signoff/crossings
 
 # Python for the measurement tests, in a folder of its own
