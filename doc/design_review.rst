@@ -125,3 +125,111 @@ row says otherwise.
        reads low at -16 dBm, so that row is open
      - ``detector_trip`` with 30 samples at tt and at ss_hot (row ``detector_trip_hot``),
        and nominal parts at every corner
+
+Review of the first landing
+---------------------------
+
+The landed schematic was reviewed again, block by block, with its benches rerun at the four
+corners. The findings L1 to L10 and the fixes follow. Figures marked extracted come from
+``bda_core`` and ``sw_pair`` extracted from their layouts, with every other block from its
+schematic, in ``signoff run signoff/dinsplit.toml`` unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Gain falls with frequency and temperature: 3.40 dB at ss_hot, drooping 2.5 to
+       3 dB from 3 to 12 GHz
+     - blocks gain
+     - The droop lies in the constant-k lines (the section's transconductance is flat,
+       and lossless inductors kept it). Line inductors of 0.85 nH (about 59 ohm, cut-off
+       near 22 GHz) flatten it. The section current now rises with temperature (PTAT
+       from a Widlar cell, 4.0 mA at tt), the series switch is 160 um behind a 0.15 nH
+       port inductor. Gain at ss_hot is GAIN_SS_HOT dB extracted
+     - ``sparam`` at every corner, extracted
+   * - L2
+     - The cascode driver's latch pull-ups set the switching time (base at 90 % after
+       1.79 ns)
+     - blocks switching
+     - A self-disabling boost PMOS on each latch node's rise, a wider NAND with the sense
+       input at the top of its stack. Input to 90 % at the base: 1.38 ns at tt (from
+       1.92 ns), 1.73 ns at ss_cold. The driver rows stay open
+     - ``driver`` (rows ``driver_base_delay``, ``driver_switch_delay``), ``switching``
+   * - L3
+     - The switching bench missed a combiner path turning on and ground bounce
+     - risks switching
+     - The bench adds OFF to CMB_P3 and CMB_P2 to CMB_P3, has the tone at P1 in divider
+       states and at P2 and P3 in combiner states, measures every enabled port after
+       every change, and returns the kick through a 0.5 ohm, 0.5 nH ground package
+       with the ports referenced on chip
+     - ``switching`` at every corner
+   * - L4
+     - The ff_cold switching run stopped with "timestep too small"
+     - blocks a row
+     - A 1 Gohm shunt on every node (``rshunt=1e9``) in the switching bench; the run
+       completes at every corner
+     - ``switching`` at ff_cold
+   * - L5
+     - The bias passed 50 MHz supply ripple to the CE bases: -38.9 dBc at tt
+     - blocks supply ripple
+     - Fast helper loop (140 to 280 MHz), the follower's collector on a filtered node,
+       the PTAT gate held to vdd, and a replica of the sections' own C1 feed-through in
+       the reference pair. ``ripple_tran`` gives RIPPLE_TRAN dBc over the corners
+     - ``ripple`` and ``ripple_tran`` at every corner (row
+       ``supply_ripple_transient_corners``)
+   * - L6
+     - HBTs past the model's Vce limit (the helper follower at 1.68 V)
+     - risks reliability
+     - The follower's collector comes from vdd through 165 ohm and 7.5 pF (1.3 to
+       1.4 V). Every run has ngspice's safe-operating-area warnings on, and the README
+       explains each warning that stays
+     - the warnings of every bench in the sign-off run
+   * - L7
+     - The bias was still starting when the benches began (70 to 96 ns)
+     - blocks function and switching
+     - The helper collector node is 5 pF, the PTAT cell runs at 200 uA, and the vcas
+       start-up follower and pass device are three and two times wider. The section
+       current is within 2 % 27 to 42 ns after vdd is up. ``function`` starts its states
+       at 50 ns and ``switching`` at 60 ns
+     - ``startup`` (row ``bias_ready``, at most 50 ns), ``function``, ``switching``
+   * - L8
+     - The self-test threshold moved 7 dB over the corners, and a comparator that never
+       tripped voided the run
+     - risks function
+     - DETECTOR_FIX. The deck counts a comparator that never trips on the ramp as a
+       wrong decision and prints its figure
+     - ``detector_trip`` with 30 samples at tt and at ss_hot, nominal parts at every
+       corner
+   * - L9
+     - The drawn core costs gain that capacitance-only extraction does not show
+     - risks gain
+     - Each CE emitter goes up through 12 Via2 and 12 Via3 cuts to a Metal4 vss plane. The
+       base node carries 24.8 fF of wiring. The emitter and ground metal, 0.39 ohm at the
+       kit's worst figures, sits beside each extracted core at the top level
+       (``core_ground``), and the bias reference pair carries eight times that, so the
+       section current tracks. Gain at ss_hot is GAIN_SS_HOT dB extracted
+     - ``sparam`` on the extracted core, ``section_alone`` in ``signoff/bda_core.toml``
+   * - L10
+     - Isolation and mu came from ideal supplies and ground
+     - risks isolation and stability
+     - ``sparam`` and ``stability`` feed vdd and vddl through 1 nH and 0.5 ohm and
+       return ground through 0.5 nH and 0.25 ohm. This found the inductor model's end
+       capacitances tied to node 0, which made mu 0.05 at 21 GHz; they now go to the
+       chip's ground. Isolation is at least ISOLATION dB and mu at least MU
+     - ``sparam`` and ``stability`` at every corner
+
+The minor points: ``benches/states.inc`` holds the one state table as vectors that
+``sparam``, ``stability`` and ``imbalance`` step through (``function`` and ``switching``
+take their states from the sequencer and from PWL sources, and their scripts read the
+control lines back instead of a typed copy). The decks no longer name the kit's path,
+because the sign-off header brings the models and the stock cells. ``function`` and
+``switching`` each keep their timing in one place in the deck, and their scripts read it
+back (``function.timing``, the control waveforms). The RTL comment now names Icarus.
+``detector`` and ``detector_trip`` take their bias from the bias block. The duplicated
+loop-gain extraction in ``bias.sp`` was left as it is.

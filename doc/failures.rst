@@ -200,3 +200,48 @@ Sections 4 % low behind their ground metal
    straight to vss, and cost 0.16 dB at ss_hot. The pair's emitters now share a 3 ohm
    rppd, eight times the core's metal for an eighth of the current, and the section runs
    4.01 mA at tt again.
+
+Cascode base slow to rise after a mode change
+   The cascode driver's NAND took the latch nodes that rise through the 2 um
+   cross-coupled PMOS, and those nodes also carried the NAND's 20 um gates. The base
+   reached 90 % 1.92 ns after the edge at tt and 2.19 ns at ss_cold. Each latch node now
+   has a 12 um boost PMOS in series with a device that opens about 0.2 ns after the node
+   is high, so the boost only helps the rising edge and the cascodes still fight the 2 um
+   loads alone at the next edge. The NAND is wider and takes the sense input at the top
+   of its stack. The base now takes 1.38 ns at tt and 1.73 ns at ss_cold (bench
+   ``driver``). The switch driver got the same boost (1.09 ns at tt, from 1.34).
+   Attempts on the driver delay, at tt and ss_cold:
+
+   1. NAND fed from small vdd inverters of the fast-falling nodes, as the switch driver
+      does, with a 4 um boost: 2.21 and 2.50 ns, because turn-off then waits for the
+      slow rising node.
+   2. NAND on the latch nodes with an 8 um boost: 1.61 and 1.95 ns.
+   3. A 12 um boost, the NAND at 16 and 48 um, a 12 um sense inverter and a 160 um
+      output device: 1.38 and 1.73 ns.
+
+   About 0.4 ns of what remains is break-before-make (the old output falls, then the
+   sense inverter and the NAND switch), so rows ``driver_base_delay`` and
+   ``driver_switch_delay`` stay open.
+
+Switching transient stopped at ff_cold
+   The ff_cold run stopped with "timestep too small" at 160 ns, at a saturated idle CE
+   of core a1, on a control edge. With reltol at 1e-4 it got through but took 2.7 times
+   as long. A 1 Gohm shunt on every node (``rshunt=1e9``) gets through at the default
+   reltol, and the switching bench sets it. The mechanism was not found.
+
+Gain 0.8 dB low for 10 ns after a direction change
+   Four cascode bases charging at once sagged vcas by 0.17 V, because the 16 pF
+   reservoir gave up the bases' charge and the regulator took tens of nanoseconds to
+   restore it. The CEs lost Vce, and the output sat 0.8 dB low after the first
+   overshoot, which set ``mode_switching`` at 2.175 ns. The reservoir is now 64 pF, with
+   the start-up follower and the pass device three and two times wider so that vcas
+   still settles within 55 ns of power-up. The sag is 47 mV, and every change but one
+   settles in 1.58 to 1.88 ns at tt (attempt 4 on ``mode_switching``).
+
+First change after power-up overshoots
+   OFF to DIV_DUAL, with all four sections and both switches turning on at once,
+   overshoots 1.5 to 2 dB from 1 to 2.5 ns after the edge and settles in 2.425 ns at
+   tt. Moving the change from 60 to 80 ns after power-up and a 20 pF capacitor on vbce
+   (attempts 5 and 6, trial runs of the first change alone) changed nothing, so neither
+   the start-up nor the shared base feed is the cause. Row ``mode_switching`` stays open
+   with that figure.
