@@ -1,19 +1,15 @@
 Detector slope, 10 GHz tone from -25 to -10 dBm in 1 dB steps
+.include benches/bias_load.inc
 
 * open-circuit amplitude of a 50 ohm source for a given available power
 .func volts(dbm) {sqrt(0.4*pow(10, dbm/10))}
 
-* supplies
+* supplies, the detector's own vdd through a meter
 vdd vdd_source 0 {vdd}
 rdd vdd_source vdd 0.2
+vdetector vdd vdd_detector 0
 vddl vddl_source 0 {vddl}
 rddl vddl_source vddl 0.2
-
-* vbdet as the bias block makes it
-ibias vdd vbdet 100u
-xqbias vbdet vbdet emitter 0 npn13G2 Nx=1
-xrbias emitter 0 0 rppd w=1e-6 l=3.6e-6 b=0 m=1
-xcbias vbdet 0 cap_cmim w=26e-6 l=26e-6 m=1
 
 * 15 ns at -25 dBm, then 8 ns per step
 vamplitude amplitude 0 pwl(
@@ -29,7 +25,7 @@ btone tone 0 v=v(amplitude)*sin(2*pi*10e9*time)
 rsource tone rf 50
 rload rf 0 50
 
-xdut rf vdd vddl vbdet det_p det_n det_hi 0 detector
+xdut rf vdd_detector vddl vbdet det_p det_n det_hi 0 detector
 
 * tester and logic loads
 rtesterp det_p 0 1meg

@@ -1,19 +1,15 @@
 Detector trip point, det_hi against the -16 and -26 dBm window edges
+.include benches/bias_load.inc
 
 * open-circuit amplitude of a 50 ohm source for a given available power
 .func volts(dbm) {sqrt(0.4*pow(10, dbm/10))}
 
-* supplies
+* supplies, the detector's own vdd through a meter
 vdd vdd_source 0 {vdd}
 rdd vdd_source vdd 0.2
+vdetector vdd vdd_detector 0
 vddl vddl_source 0 {vddl}
 rddl vddl_source vddl 0.2
-
-* vbdet as the bias block makes it
-ibias vdd vbdet 100u
-xqbias vbdet vbdet emitter 0 npn13G2 Nx=1
-xrbias emitter 0 0 rppd w=1e-6 l=3.6e-6 b=0 m=1
-xcbias vbdet 0 cap_cmim w=26e-6 l=26e-6 m=1
 
 * Steps: -26, -16, -26, -10 and -40 dBm at 0, 10, 20, 30 and 38 ns. Then a
 * ramp from -28 up to -14 dBm (46 to 74 ns), back down (74 to 102 ns) and a
@@ -31,7 +27,7 @@ btone tone 0 v=v(amplitude)*sin(2*pi*10e9*time)
 rsource tone rf 50
 rload rf 0 50
 
-xdut rf vdd vddl vbdet det_p det_n det_hi 0 detector
+xdut rf vdd_detector vddl vbdet det_p det_n det_hi 0 detector
 
 * tester and logic loads
 rtesterp det_p 0 1meg
@@ -47,7 +43,11 @@ xload load_out det_hi vddl 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(det_hi) v(vddl) v(xdut.peak_tap) v(xdut.ref)
+save v(det_hi) v(vddl) v(xdut.peak_tap) v(xdut.ref) i(vdetector)
++ v(vdd_detector) v(det_p) v(det_n) v(xdut.pc) v(xdut.pc1) v(xdut.pe) v(xdut.peak)
++ v(xdut.sd_collector) v(xdut.sd) v(xdut.sr_collector) v(xdut.sr) v(xdut.sub_n) v(xdut.sa)
++ v(xdut.sub_p) v(xdut.sb) v(xdut.tail) v(xdut.st) v(xdut.op_collector) v(xdut.op)
++ v(xdut.on_collector) v(xdut.on) v(xdut.ca) v(xdut.cb) v(xdut.ct) v(xdut.cte)
 tran 5p 104n 0 5p
 
 if time[length(time)-1] lt 103.99n
@@ -125,6 +125,14 @@ if down = -999
 end
 echo "trip_errors = $&trip_errors"
 
+* trip level, the mean of the two ramp crossings in dBm
+if crossings
+  let up_dbm = -27 + (up - 48n)/2n
+  let down_dbm = -14 - (down - 74n)/2n
+  let trip_dbm = (up_dbm + down_dbm)/2
+  echo "trip_dbm = $&trip_dbm"
+end
+
 * Margins at the comparator input (peak_tap - ref) against its own trip
 * point, the mean of the two ramp crossings so that its delay cancels.
 if crossings
@@ -150,5 +158,38 @@ if crossings
   echo "margin_high_mv = $&margin_high_mv"
   echo "margin_low_mv = $&margin_low_mv"
 end
+
+* supply current with the tone at -40 dBm
+let idle = -999
+meas tran idle avg i(vdetector) from=42n to=46n
+if idle = -999
+  echo "no detector supply current"
+  quit 1
+end
+let detector_ma = 1e3*idle
+echo "detector_ma = $&detector_ma"
+
+* Worst Vce of the detector's HBTs over the whole run, -10 dBm included.
+* ngspice prints only the first few safe-operating-area warnings of a run,
+* and the bias block's load takes them, so the deck checks the limit itself.
+let vce = vector(16)
+let vce[0] = vecmax(v(xdut.pc1) - v(xdut.pe))
+let vce[1] = vecmax(v(xdut.pc) - v(xdut.pc1))
+let vce[2] = vecmax(v(vdd_detector) - v(xdut.peak))
+let vce[3] = vecmax(v(xdut.sd_collector) - v(xdut.sd))
+let vce[4] = vecmax(v(vdd_detector) - v(xdut.ref))
+let vce[5] = vecmax(v(xdut.sr_collector) - v(xdut.sr))
+let vce[6] = vecmax(v(xdut.sub_n) - v(xdut.sa))
+let vce[7] = vecmax(v(xdut.sub_p) - v(xdut.sb))
+let vce[8] = vecmax(v(xdut.tail) - v(xdut.st))
+let vce[9] = vecmax(v(vdd_detector) - v(det_p))
+let vce[10] = vecmax(v(xdut.op_collector) - v(xdut.op))
+let vce[11] = vecmax(v(xdut.on_collector) - v(det_n))
+let vce[12] = vecmax(v(det_n) - v(xdut.on))
+let vce[13] = vecmax(v(xdut.ca) - v(xdut.ct))
+let vce[14] = vecmax(v(xdut.cb) - v(xdut.ct))
+let vce[15] = vecmax(v(xdut.ct) - v(xdut.cte))
+let vce_max_v = vecmax(vce)
+echo "vce_max_v = $&vce_max_v"
 .endc
 .end

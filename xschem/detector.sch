@@ -7,8 +7,11 @@ E {}
 T {detector: HBT power detector on P1} -560 -620 0 0 0.4 0.4 {}
 T {det_hi is high for -16 dBm or more at rf and low for -26 dBm or less
 (10 GHz, available power of a 50 ohm source into rf loaded by 50 ohm).
-The trip point is 60 mV of detected voltage (RTD x 100 uA), near -21 dBm at tt
-and from -24.6 to -17.4 dBm over the corners.} -560 -560 0 0 0.3 0.3 {}
+The trip point is the drop of the 100 uA sink current across RTD. RTD is rhigh,
+which falls with temperature, and the sinks' emitter resistors are rsil, which
+rises, so the threshold falls with the preamplifier's gain. The trip level is
+-21.6 dBm at tt and moves by less than 0.3 dB from -40 to 85 C. The process
+corners move it to -19.5 dBm at ss and -23.9 dBm at ff_cold.} -560 -560 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -540 -360 0 0 {name=p1 lab=rf sim_pinnumber=1}
 C {devices/iopin.sym} -540 -330 0 0 {name=p2 lab=vdd sim_pinnumber=2}
 C {devices/iopin.sym} -540 -300 0 0 {name=p3 lab=vddl sim_pinnumber=3}
@@ -60,17 +63,16 @@ C {sg13g2_pr/rppd.sym} 0 1440 0 0 {name=RL w=1e-6 l=3.6e-6 model=rppd body=vss s
 C {devices/lab_pin.sym} 0 1410 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l24 sig_type=std_logic lab=pc}
 T {1k: the pole at pc sits near 10 GHz} 130 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 1600 0 0 {name=QV model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l26 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l27 sig_type=std_logic lab=vcb}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {vcb one Vbe below vdd, so QK stays out of
-saturation at -10 dBm} 130 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=RV1 w=0.5e-6 l=28.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 1570 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 1630 0 1 {name=l27 sig_type=std_logic lab=vcb}
+T {15k over RV puts vcb 0.63 V below vdd. One Vbe down, as a
+diode would put it, QK reaches 1.63 V at ff_cold and -10 dBm.
+QK keeps 0.5 V there at the bottom of the swing} 130 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1760 0 0 {name=RV w=0.5e-6 l=86e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1730 0 1 {name=l29 sig_type=std_logic lab=vcb}
 C {devices/lab_pin.sym} 0 1790 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {45k, about 40 uA} 130 1730 0 0 0.2 0.2 {}
+T {45k, 42 uA with RV1} 130 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1920 0 0 {name=CV model=cap_cmim w=26e-6 l=26e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 0 1890 0 1 {name=l31 sig_type=std_logic lab=vcb}
 C {devices/lab_pin.sym} 0 1950 0 1 {name=l32 sig_type=std_logic lab=vss}
@@ -100,23 +102,32 @@ C {sg13g2_pr/cap_cmim.sym} 900 640 0 0 {name=CHD model=cap_cmim w=20e-6 l=20e-6 
 C {devices/lab_pin.sym} 900 610 0 1 {name=l45 sig_type=std_logic lab=peak}
 C {devices/lab_pin.sym} 900 670 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {0.6 pF hold, 100 uA discharges 0.17 V/ns} 1030 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RTD w=2e-6 l=4.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 900 800 0 0 {name=RTD w=4e-6 l=1.41e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 770 0 1 {name=l47 sig_type=std_logic lab=peak}
 C {devices/lab_pin.sym} 900 830 0 1 {name=l48 sig_type=std_logic lab=peak_tap}
-T {600 ohm threshold} 1030 770 0 0 0.2 0.2 {}
+T {530 ohm threshold, rhigh (-2300 ppm/K). With the rsil
+sinks the drop is 53 mV at 27 C, 75 mV at -40 C and 40 mV
+at 85 C, as the detected voltage near -21 dBm} 1030 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 960 0 0 {name=CFD model=cap_cmim w=12e-6 l=12e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 900 930 0 1 {name=l49 sig_type=std_logic lab=peak_tap}
 C {devices/lab_pin.sym} 900 990 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {0.2 pF against the 10 GHz ripple} 1030 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 1120 0 0 {name=QSD model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 920 1090 0 1 {name=l51 sig_type=std_logic lab=peak_tap}
+C {devices/lab_pin.sym} 920 1090 0 1 {name=l51 sig_type=std_logic lab=sd_collector}
 C {devices/lab_pin.sym} 880 1120 0 0 {name=l52 sig_type=std_logic lab=vbdet}
 C {devices/lab_pin.sym} 920 1150 0 1 {name=l53 sig_type=std_logic lab=sd}
 C {devices/lab_pin.sym} 920 1120 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {100 uA sink} 1030 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 1280 0 0 {name=RSD w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {100 uA sink at 27 C} 1030 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 900 1280 0 0 {name=RSD w=0.5e-6 l=73e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 1250 0 1 {name=l55 sig_type=std_logic lab=sd}
 C {devices/lab_pin.sym} 900 1310 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {1k rsil (+3100 ppm/K) against the bias block's 1k rppd,
+so the sink current falls with temperature} 1030 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 2720 0 0 {name=RHD w=1e-6 l=15.29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 2690 0 1 {name=l245 sig_type=std_logic lab=peak_tap}
+C {devices/lab_pin.sym} 900 2750 0 1 {name=l246 sig_type=std_logic lab=sd_collector}
+T {4k takes 0.4 V off QSD, which would reach 1.9 V
+at ff_cold and -10 dBm} 1030 2690 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 1440 0 0 {name=RR w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 1410 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 900 1470 0 1 {name=l58 sig_type=std_logic lab=rb}
@@ -135,41 +146,42 @@ C {devices/lab_pin.sym} 920 1760 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 1920 0 0 {name=CHR model=cap_cmim w=20e-6 l=20e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 900 1890 0 1 {name=l67 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 900 1950 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 900 2080 0 0 {name=RTR w=2e-6 l=4.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 900 2050 0 1 {name=l69 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 900 2110 0 1 {name=l70 sig_type=std_logic lab=ref_tap}
-T {the comparator reads ref above it, the subtractor below} 1030 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 2240 0 0 {name=CFR model=cap_cmim w=12e-6 l=12e-6 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 900 2210 0 1 {name=l71 sig_type=std_logic lab=ref_tap}
-C {devices/lab_pin.sym} 900 2270 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 900 2400 0 0 {name=QSR model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 920 2370 0 1 {name=l73 sig_type=std_logic lab=ref_tap}
+C {devices/lab_pin.sym} 920 2370 0 1 {name=l73 sig_type=std_logic lab=sr_collector}
 C {devices/lab_pin.sym} 880 2400 0 0 {name=l74 sig_type=std_logic lab=vbdet}
 C {devices/lab_pin.sym} 920 2430 0 1 {name=l75 sig_type=std_logic lab=sr}
 C {devices/lab_pin.sym} 920 2400 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 900 2560 0 0 {name=RSR w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {same sink as QSD, so the two followers carry equal
+currents. Nothing reads below ref, so it needs no tap} 1030 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 900 2560 0 0 {name=RSR w=0.5e-6 l=73e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 2530 0 1 {name=l77 sig_type=std_logic lab=sr}
 C {devices/lab_pin.sym} 900 2590 0 1 {name=l78 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 900 2880 0 0 {name=RHR w=1e-6 l=15.29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 2850 0 1 {name=l247 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 900 2910 0 1 {name=l248 sig_type=std_logic lab=sr_collector}
+T {copy of RHD} 1030 2850 0 0 0.2 0.2 {}
 T {subtractor and output buffers} 1760 -110 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=QSA1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l79 sig_type=std_logic lab=sub_n}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l80 sig_type=std_logic lab=peak_tap}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l80 sig_type=std_logic lab=peak}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l81 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {two per side halve the pair's offset} 1930 -30 0 0 0.2 0.2 {}
+T {two per side halve the pair's offset. The pair reads peak
+and ref rather than the comparator's tap, because the tap's
+drop would put QSB over 1.6 V at ff_cold and -10 dBm} 1930 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 160 0 0 {name=QSA2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l83 sig_type=std_logic lab=sub_n}
-C {devices/lab_pin.sym} 1780 160 0 0 {name=l84 sig_type=std_logic lab=peak_tap}
+C {devices/lab_pin.sym} 1780 160 0 0 {name=l84 sig_type=std_logic lab=peak}
 C {devices/lab_pin.sym} 1820 190 0 1 {name=l85 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 1820 160 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1800 320 0 0 {name=QSB1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1820 290 0 1 {name=l87 sig_type=std_logic lab=sub_p}
-C {devices/lab_pin.sym} 1780 320 0 0 {name=l88 sig_type=std_logic lab=ref_tap}
+C {devices/lab_pin.sym} 1780 320 0 0 {name=l88 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 1820 350 0 1 {name=l89 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1820 320 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1800 480 0 0 {name=QSB2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1820 450 0 1 {name=l91 sig_type=std_logic lab=sub_p}
-C {devices/lab_pin.sym} 1780 480 0 0 {name=l92 sig_type=std_logic lab=ref_tap}
+C {devices/lab_pin.sym} 1780 480 0 0 {name=l92 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 1820 510 0 1 {name=l93 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1820 480 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1800 640 0 0 {name=RSA w=1e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -202,7 +214,7 @@ C {devices/lab_pin.sym} 1820 1630 0 1 {name=l111 sig_type=std_logic lab=det_p}
 C {devices/lab_pin.sym} 1820 1600 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {followers drive the tester's 10 pF} 1930 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 1760 0 0 {name=QOPS model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1820 1730 0 1 {name=l113 sig_type=std_logic lab=det_p}
+C {devices/lab_pin.sym} 1820 1730 0 1 {name=l113 sig_type=std_logic lab=op_collector}
 C {devices/lab_pin.sym} 1780 1760 0 0 {name=l114 sig_type=std_logic lab=vbdet}
 C {devices/lab_pin.sym} 1820 1790 0 1 {name=l115 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 1820 1760 0 1 {name=l116 sig_type=std_logic lab=vss}
@@ -212,7 +224,7 @@ C {devices/lab_pin.sym} 1800 1890 0 1 {name=l117 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 1800 1950 0 1 {name=l118 sig_type=std_logic lab=vss}
 T {2k} 1930 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 2080 0 0 {name=QON model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1820 2050 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 2050 0 1 {name=l119 sig_type=std_logic lab=on_collector}
 C {devices/lab_pin.sym} 1780 2080 0 0 {name=l120 sig_type=std_logic lab=sub_n}
 C {devices/lab_pin.sym} 1820 2110 0 1 {name=l121 sig_type=std_logic lab=det_n}
 C {devices/lab_pin.sym} 1820 2080 0 1 {name=l122 sig_type=std_logic lab=vss}
@@ -224,6 +236,19 @@ C {devices/lab_pin.sym} 1820 2240 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1800 2400 0 0 {name=RON w=1e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 2370 0 1 {name=l127 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 1800 2430 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1800 2560 0 0 {name=RHOP w=1e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1800 2530 0 1 {name=l249 sig_type=std_logic lab=det_p}
+C {devices/lab_pin.sym} 1800 2590 0 1 {name=l250 sig_type=std_logic lab=op_collector}
+T {3k keeps QOPS under 1.6 V when det_p rises to
+vdd - Vbe at ff_cold and -10 dBm} 1930 2530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1800 2720 0 0 {name=QDN model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1820 2690 0 1 {name=l251 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 2720 0 0 {name=l252 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 2750 0 1 {name=l253 sig_type=std_logic lab=on_collector}
+C {devices/lab_pin.sym} 1820 2720 0 1 {name=l254 sig_type=std_logic lab=vss}
+T {diode takes a Vbe off QON, which would reach 1.75 V at
+ss_cold when the subtractor steers fully. A resistor here
+starves QON while it slews the tester's 10 pF} 1930 2690 0 0 0.2 0.2 {}
 T {comparator and level-down} 2660 -110 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 2700 0 0 0 {name=QCA1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 2720 -30 0 1 {name=l129 sig_type=std_logic lab=ca}
@@ -355,8 +380,6 @@ C {devices/lab_pin.sym} 3600 510 0 1 {name=l220 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3760 480 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 3760 450 0 1 {name=l221 sig_type=std_logic lab=peak_tap}
 C {devices/lab_pin.sym} 3760 510 0 1 {name=l222 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3600 640 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 3600 610 0 1 {name=l223 sig_type=std_logic lab=ref_tap}
 C {devices/lab_pin.sym} 3600 670 0 1 {name=l224 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3760 640 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 3760 610 0 1 {name=l225 sig_type=std_logic lab=sub_p}
