@@ -124,6 +124,21 @@ says so.
      - -56.9
      - -54.2
      - -59.6
+   * - ``detector_trip``, trip_errors (0), separate run after the detector change
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``detector_trip``, trip_dbm (-25 to -17)
+     - -19.4
+     - -23.0
+     - -20.8
+     - -22.3
+   * - ``detector_trip``, vce_max_v (at most 1.6)
+     - 1.54
+     - 1.38
+     - 1.33
+     - 1.56
 
 Every block works at every crossing, and every row that CI holds at the four corners
 holds here too. Two things stand out:

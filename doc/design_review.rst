@@ -202,7 +202,11 @@ schematic, in ``signoff run signoff/dinsplit.toml`` unless a row names another r
      - The self-test threshold moved 7 dB over the corners, and a comparator that never
        tripped voided the run
      - risks function
-     - DETECTOR_FIX. The deck counts a comparator that never trips on the ramp as a
+     - The threshold is the sinks' current across an rhigh resistor, with the sinks'
+       emitters in rsil, so it falls with temperature as the detector's own gain does.
+       The trip level is -21.6 dBm at tt and lies between -23.9 and -19.5 dBm over the
+       corners, within 0.4 dB from -40 to 85 C. The detector takes its bias from the
+       bias block, and the deck counts a comparator that never trips on the ramp as a
        wrong decision and prints its figure
      - ``detector_trip`` with 30 samples at tt and at ss_hot, nominal parts at every
        corner

@@ -245,3 +245,56 @@ First change after power-up overshoots
    (attempts 5 and 6, trial runs of the first change alone) changed nothing, so neither
    the start-up nor the shared base feed is the cause. Row ``mode_switching`` stays open
    with that figure.
+
+Self-test threshold moved 7 dB over the corners
+   The det_hi threshold was the drop of a 100 uA copy of the reference current across
+   600 ohm of rppd, so it held still while the detector's gain followed 1/T. At tt the
+   trip level was -23.2 dBm at -40 C and -18.6 dBm at 85 C, and -17.3 dBm at ss_hot.
+   The threshold resistor is now rhigh (-2300 ppm/K) and the sinks' emitter resistors
+   rsil (+3100 ppm/K) against the bias block's rppd, so the threshold falls from 75 mV
+   at -40 C to 40 mV at 85 C as the detected voltage does. The trip level is -21.6 dBm
+   at tt from -40 to 27 C and -21.2 dBm at 85 C, -19.5 dBm at ss and -23.9 dBm at
+   ff_cold.
+
+A gain-tracking sink pair that amplified mismatch
+   A first threshold came from the two sinks joined as a pair with a resistor in one
+   emitter, whose current split goes as I R / VT like the preamplifier's gain. To fit
+   the detector's fall with temperature the two taps needed opposite drops of about
+   200 mV, and the threshold was their 40 mV difference. It held the trip level within
+   0.3 dB from -40 to 85 C, but six mismatch samples put the comparator input with no
+   tone anywhere from -1 to -63 mV, and the lower taps left the comparator's tail
+   little headroom at ss_cold. It was dropped for the single drop across rhigh.
+
+HBT mismatch does not shrink with Nx
+   The kit's npn13G2 mismatch model scales the whole device by one area factor with a
+   10 % standard deviation, whatever Nx is. That is about 3 mV of Vbe per instance at
+   ss_hot, and only repeated instances average it. The detector's trip level spreads
+   by 0.7 dB (one sigma) over mismatch, nearly all of it from the HBTs.
+
+Safe-operating-area warnings cut off after five
+   ngspice prints only the first five safe-operating-area warnings of a run (option
+   maxwarns). In the detector benches the off reverse cascodes of the section load took
+   all five at time 0, so the detector's own excursions at -10 dBm never showed.
+   ``detector_trip`` now prints the largest Vce of the detector's HBTs over its run
+   (``vce_max_v``, row ``detector_vce``), and the configuration raises maxwarns.
+
+Detector HBTs over 1.6 V at -10 dBm
+   Over the ``detector_trip`` run QSD reached 1.89 V at ff_cold, QON 1.75 V at ss_cold,
+   QOPS 1.65 V, QK 1.63 V and QSB 1.63 V, all at -10 dBm or just after. The sinks now
+   take 4 kohm in series with their collectors and QOPS 3 kohm, QON's collector sits a
+   diode below vdd, the subtractor reads the followers above the comparator's tap, and
+   a 15k/45k divider sets the cascode base 0.63 V below vdd in place of a diode. The
+   worst is now QSB at 1.58 V at ff_cold. A resistor in series with the old diode made
+   QK worse (1.74 V), because QK's emitter follows vcb down, and 7 kohm in the output
+   followers' collectors saturated QOP while it slewed the tester's 10 pF.
+
+Detector benches slow with the bias block and four sections
+   Feeding the detector from the bias block with four whole sections as its load took
+   ``detector_trip`` from 12 to 71 s a run. The benches load the bias block with
+   ``section_load`` from benches/bias_load.inc instead, a section whose CEs are two
+   Nx=8 devices and whose cascodes are one Nx=4 device, and a run takes 27 s.
+
+Two corners of one bench at once
+   ``signoff sim`` empties the bench's run folder before it starts, so the same bench
+   started twice at once lost one corner's run without an error. Each worker runs one
+   bench at a time in its own folder (``--out``).

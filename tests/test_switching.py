@@ -104,14 +104,14 @@ def test_first_change_is_judged_at_every_corner(tmp_path, capsys, corner):
 
 
 def test_state_held_too_short_fails(tmp_path, capsys):
-    sequence = [(10e-9, "DIV_DUAL"), (30e-9, "CMB_P2")]
+    sequence = [(10e-9, "DIV_DUAL"), (25e-9, "CMB_P2")]
     with pytest.raises(measure.MeasureError):
         run(tmp_path, capsys, DELAYS, sequence=sequence, stop=70e-9)
 
 
 def test_run_ending_before_the_final_window_fails(tmp_path, capsys):
     with pytest.raises(measure.MeasureError):
-        run(tmp_path, capsys, DELAYS, stop=100e-9)
+        run(tmp_path, capsys, DELAYS, stop=95e-9)
 
 
 def test_unknown_control_word_fails():

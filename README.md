@@ -17,12 +17,19 @@ the self-test, and a SystemVerilog sequencer decodes the mode and runs the self-
                    |               |
                [bda_core A1,B1] [bda_core A2,B2]
                    |               |
- P2 o--[sw_pair A]--Cb--L/2--o-------L-------o--L/2--RT, feed   path A (P2 at the section-2 end)
- P3 o--[sw_pair B]--Cb--L/2--o-------L-------o--L/2--RT, feed   path B
+ P2 o--Lp--[sw_pair A]--Cb--0.7L--o-----L-----o--L/2--RT, feed   path A (P2 at the section-2 end)
+ P3 o--Lp--[sw_pair B]--Cb--0.7L--o-----L-----o--L/2--RT, feed   path B
 ```
+
+The line inductors L are 0.85 nH, so the lines run near 59 ohm with a cut-off near 22 GHz.
+At P2 and P3 a 0.15 nH inductor Lp and a longer last line inductor (0.7 L) make the drawn
+switch, with about 60 fF of junction on each side, one more section of the line.
 
 The leaf cells are xschem schematics in `xschem/`; the lines, feeds, terminations and the top
 level `dinsplit` are hand-written SPICE in `spice/`, with the lumped inductor model `ind`.
+`bda_core` and `sw_pair` are drawn by the Magic scripts in `layout/`, and every bench of the
+whole circuit simulates them extracted (capacitance only), with the estimated resistance of
+the core's emitter and ground metal (0.39 ohm) beside each extracted core at the top level.
 The logic is `rtl/dinsplit_ctrl.sv`, which runs inside the benches through ngspice's d_cosim
 with Icarus. Benches are plain ngspice decks in `benches/`; the transient ones write their
 waveforms and `benches/post/` measures them.
