@@ -47,27 +47,29 @@ row says otherwise.
    * - R5
      - A 1.8 V cascode rail can't be buffered at 2.375 V
      - blocks switching
-     - vcas is regulated at vdd - 0.4 V by an sg13_hv_pmos pass loop with 40 pF; 2.115 V at
-       tt and 1.956 V at ss_cold. At tt every active CE has 1.25 V of Vce and every
+     - vcas is regulated at vdd - 0.4 V by an sg13_hv_pmos pass loop, now with 64 pF
+       (L2 below); 2.13 V at tt and 1.96 V at ss_cold. At tt every active CE has 1.25 V of Vce and every
        active cascode 1.11 to 1.12 V, or 0.99 V on the common line in CMB_DUAL with its
        16 mA; an idle CE sits saturated at 6 mV and an off cascode holds the line's
        2.49 V with its base at 0 V, under the model's 5.1 V base-collector limit. In
        the bias block the reference pair has 1.29 V, its cascode 0.65 V, the helper
-       follower 1.68 V and the vcas amplifier 0.85 V
+       follower 1.3 to 1.4 V since L6 and the vcas amplifier 0.85 V
      - ``sparam`` prints every HBT's Vce in each state; ``bias`` (vcas loop phase margin
        59 degrees at tt)
    * - R6
      - Self-heating and supply ringing were left out of the switching budget
      - risks switching
      - Damped decoupling on vdd (49 pF with 4.4 ohm) and vddl (22 pF with 7.4 ohm); the
-       switching bench takes the final amplitude 30 ns after each edge
+       switching bench takes the final amplitude 20 ns after each edge, four of the CE's
+       5 ns thermal time constants (it was 30 ns; at tt the two differ by under 0.05 dB)
      - ``switching``
    * - R7
      - A 40:1 mirror at unequal density drifts with temperature
      - risks gain
      - 100 uA is mirrored to 500 uA, then two Nx = 1 instances at the CE's density with a
-       beta helper. The section current is 4.01 mA at tt, 3.86 mA at ss_cold and
-       3.89 mA at ss_hot
+       beta helper. Since L1 the section current rises with temperature: 4.01 mA at tt,
+       2.97 mA at ss_cold and 4.18 mA at ss_hot, and the reference pair carries the
+       drawn core's emitter metal scaled by eight
      - ``bias`` (``section_ma``)
    * - R8
      - Unequal tap capacitance breaks phase-velocity matching
@@ -86,7 +88,8 @@ row says otherwise.
      - sg13_lv_nmos feet under sg13_hv_nmos cascodes with gates at vddl, sized at ss_cold.
        The shifters and the cross-gating run from vdd and only the output stage from vcas,
        so the cascode driver has a vdd port beside the architecture's. The drivers still
-       take about 1 ns at tt, so ``mode_switching`` stays open
+       take about 1 ns at tt (1.38 ns to the base after L2), so ``mode_switching``
+       stays open
      - ``switching`` at every corner
    * - R11
      - The supply kick reached only vdd
@@ -121,8 +124,7 @@ row says otherwise.
      - The self-test tone is -20 dBm at P2 or P3. det_hi must be high for -16 dBm or more
        at P1 and low for -26 dBm or less; the threshold sits near -21 dBm. The followers,
        the subtractor and the comparator use several instances each. All 30 samples hold
-       at tt. At ss_hot, where the threshold moves to about -17.4 dBm, sample 18 of 30
-       reads low at -16 dBm, so that row is open
+       at tt, and since L8 all 30 hold at ss_hot too
      - ``detector_trip`` with 30 samples at tt and at ss_hot (row ``detector_trip_hot``),
        and nominal parts at every corner
 

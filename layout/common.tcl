@@ -16,29 +16,17 @@ proc place {cell x y {turn ""}} {
 
 # Magic's via boxes carry only 5 nm of metal around each cut, so every via is
 # painted inside metal pads that meet the kit's enclosure and end rules.
-proc via1 {x1 y1 x2 y2} {
-    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect metal2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect via1 $x1 $y1 $x2 $y2
+proc via_stack {level x1 y1 x2 y2} {
+    set above [expr {$level + 1}]
+    rect metal$level [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect metal$above [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect via$level $x1 $y1 $x2 $y2
 }
 
-proc via2 {x1 y1 x2 y2} {
-    rect metal2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect metal3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect via2 $x1 $y1 $x2 $y2
-}
-
-proc via3 {x1 y1 x2 y2} {
-    rect metal3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect metal4 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect via3 $x1 $y1 $x2 $y2
-}
-
-proc via4 {x1 y1 x2 y2} {
-    rect metal4 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect metal5 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect via4 $x1 $y1 $x2 $y2
-}
+proc via1 {args} { via_stack 1 {*}$args }
+proc via2 {args} { via_stack 2 {*}$args }
+proc via3 {args} { via_stack 3 {*}$args }
+proc via4 {args} { via_stack 4 {*}$args }
 
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2

@@ -9,16 +9,7 @@ import measure
 CARRIER = 10e9
 SOURCE = 0.0632  # open-circuit amplitude behind 50 ohm
 
-# controls fwd_a rev_a fwd_b rev_b sw_a sw_b of each state
-STATES = {
-    (0, 0, 0, 0, 0, 0): "OFF",
-    (1, 0, 1, 0, 1, 1): "DIV_DUAL",
-    (1, 0, 0, 0, 1, 0): "DIV_P2",
-    (0, 0, 1, 0, 0, 1): "DIV_P3",
-    (0, 1, 0, 1, 1, 1): "CMB_DUAL",
-    (0, 1, 0, 0, 1, 0): "CMB_P2",
-    (0, 0, 0, 1, 0, 1): "CMB_P3",
-}
+STATES = measure.STATES
 CONTROLS = ["v(fwd_a)", "v(rev_a)", "v(fwd_b)", "v(rev_b)", "v(sw_a)", "v(sw_b)"]
 
 SELF_TEST = ["OFF", "DIV_DUAL", "DIV_P2", "DIV_P3", "CMB_DUAL", "CMB_P2", "CMB_P3"]

@@ -8,6 +8,19 @@ from pathlib import Path
 import numpy as np
 
 
+# The seven states by their controls, in the order fwd_a rev_a fwd_b rev_b sw_a sw_b
+# (the state table of benches/states.inc)
+STATES = {
+    (0, 0, 0, 0, 0, 0): "OFF",
+    (1, 0, 1, 0, 1, 1): "DIV_DUAL",
+    (1, 0, 0, 0, 1, 0): "DIV_P2",
+    (0, 0, 1, 0, 0, 1): "DIV_P3",
+    (0, 1, 0, 1, 1, 1): "CMB_DUAL",
+    (0, 1, 0, 0, 1, 0): "CMB_P2",
+    (0, 0, 0, 1, 0, 1): "CMB_P3",
+}
+
+
 class MeasureError(Exception):
     pass
 

@@ -9,16 +9,7 @@ FINAL_AT = 20e-9
 CONTROLS = ["fa", "ra", "fb", "rb", "sa", "sb"]
 PORTS = ["port_1", "port_2", "port_3"]
 
-# Control words in the order of CONTROLS
-STATES = {
-    (0, 0, 0, 0, 0, 0): "OFF",
-    (1, 0, 1, 0, 1, 1): "DIV_DUAL",
-    (1, 0, 0, 0, 1, 0): "DIV_P2",
-    (0, 0, 1, 0, 0, 1): "DIV_P3",
-    (0, 1, 0, 1, 1, 1): "CMB_DUAL",
-    (0, 1, 0, 0, 1, 0): "CMB_P2",
-    (0, 0, 0, 1, 0, 1): "CMB_P3",
-}
+STATES = measure.STATES
 
 # Ports that carry the output in each state: every enabled path in a divider state, P1 in a
 # combiner state, none when off.
