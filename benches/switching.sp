@@ -14,13 +14,13 @@ rpackage_ground ground_package 0 0.5
 iref vdd iref pwl(0 0 3n 0 4n 100u)
 
 * Control edges. The first waits for the bias after power-up. Every state is held
-* 20 ns, four of the CE's 5 ns thermal time constants, except the short OFF before
-* the last change, which is not measured. The script takes each final amplitude
-* 20 ns after its edge and fails a state held for less.
-.param first=60n gap=20n short=15n
+* 30 ns except the short OFF before the last change, which is not measured. The
+* script takes each final amplitude 30 ns after its edge and fails a state held for
+* less, so the run ends 1 ns after the last window.
+.param first=60n gap=30n short=15n
 .param edge_1={first} edge_2={edge_1+gap} edge_3={edge_2+gap} edge_4={edge_3+gap} edge_5={edge_4+gap} edge_6={edge_5+gap}
 .param edge_7={edge_6+gap} edge_8={edge_7+gap} edge_9={edge_8+gap} edge_10={edge_9+gap} edge_11={edge_10+gap} edge_12={edge_11+short}
-.param stop={edge_12+gap}
+.param stop={edge_12+gap+1n}
 
 * The beam controller's logic on the same pads draws 20 mA for 1 ns from each supply
 * at every control edge, returning through the ground package.

@@ -60,8 +60,7 @@ row says otherwise.
      - Self-heating and supply ringing were left out of the switching budget
      - risks switching
      - Damped decoupling on vdd (49 pF with 4.4 ohm) and vddl (22 pF with 7.4 ohm); the
-       switching bench takes the final amplitude 20 ns after each edge, four of the CE's
-       5 ns thermal time constants (it was 30 ns; at tt the two differ by under 0.05 dB)
+       switching bench takes the final amplitude 30 ns after each edge
      - ``switching``
    * - R7
      - A 40:1 mirror at unequal density drifts with temperature

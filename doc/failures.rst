@@ -298,3 +298,11 @@ Two corners of one bench at once
    ``signoff sim`` empties the bench's run folder before it starts, so the same bench
    started twice at once lost one corner's run without an error. Each worker runs one
    bench at a time in its own folder (``--out``).
+
+States held 20 ns in the switching bench
+   To cut the bench's CPU time, every state was held 20 ns instead of 30 ns, with the
+   final amplitude taken 20 ns after each edge. DIV_DUAL to DIV_P2 then settled in
+   2.775 ns at tt against 1.775 ns, because the change before it had not finished its
+   slow tail 20 ns later. The states are held 30 ns again. The same timing stopped the
+   ff_cold run at 260 ns with "timestep too small" at an idle CE, which itl4=100 did not
+   cure.

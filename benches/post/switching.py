@@ -5,7 +5,7 @@ import numpy as np
 import measure
 
 CARRIER = 10e9
-FINAL_AT = 20e-9
+FINAL_AT = 30e-9
 CONTROLS = ["fa", "ra", "fb", "rb", "sa", "sb"]
 PORTS = ["port_1", "port_2", "port_3"]
 
