@@ -43,10 +43,12 @@ xctrl clk rst_n test_en src_p3 mode2 mode1 mode0 det_hi
 + result6 result5 result4 result3 result2 result1 result0 vddl vss ctrl
 
 * 10 GHz tone, -20 dBm available (63.2 mV open-circuit behind 50 ohm): at P1 until the first
-* self-test, at P2 through it, then at P3
-btone_1 tone_1 vss v = 0.0632*sin(6.2831853e10*time)*(time < {ready+32.5n})
-btone_2 tone_2 vss v = 0.0632*sin(6.2831853e10*time)*(time >= {ready+32.5n})*(time < {ready+107.5n})
-btone_3 tone_3 vss v = 0.0632*sin(6.2831853e10*time)*(time >= {ready+107.5n})
+* self-test, at P2 through it, then at P3. Each hand-over is a 0.1 ns ramp, because a step
+* in a B source stopped the ff_cold run with "timestep too small" at an idle CE.
+.func gate(start) {min(max((time - start)/0.1n, 0), 1)}
+btone_1 tone_1 vss v = 0.0632*sin(6.2831853e10*time)*(1 - gate({ready+32.5n}))
+btone_2 tone_2 vss v = 0.0632*sin(6.2831853e10*time)*(gate({ready+32.5n}) - gate({ready+107.5n}))
+btone_3 tone_3 vss v = 0.0632*sin(6.2831853e10*time)*gate({ready+107.5n})
 rsource_1 tone_1 p1 50
 rsource_2 tone_2 p2 50
 rsource_3 tone_3 p3 50
@@ -59,7 +61,7 @@ ctester_p det_p vss 10p
 rtester_n det_n vss 1meg
 ctester_n det_n vss 10p
 
-.option method=gear
+.option method=gear rshunt=1e9
 .control
 set num_threads=1
 save v(p1) v(p2) v(p3) v(vdd) v(vddl) v(fwd_a) v(rev_a) v(fwd_b) v(rev_b) v(sw_a) v(sw_b) v(done) v(pass) v(det_hi) i(vsupply) i(vlogic)

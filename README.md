@@ -60,15 +60,15 @@ not met stand in `signoff/pending` with their reason.
 |---|---|---|---|---|---|---|
 | gain_typical | at least 6 dB | 6.87 dB | 6.87 dB, tt | extracted | sparam, 20 s | met |
 | gain | at least 4 dB | 6.87 dB | 4.56 dB, ss_hot | extracted | sparam | met |
-| imbalance_amplitude | at most 0.5 dB | | IMB_AMP | extracted | imbalance, 30 x 30 s | met |
-| imbalance_phase | at most 4 deg | | IMB_PHASE | extracted | imbalance | met |
+| imbalance_amplitude | at most 0.5 dB | | 0.27 dB, tt, worst of 30 samples | extracted | imbalance, 30 x 30 s | met |
+| imbalance_phase | at most 4 deg | | 1.08 deg, tt, worst of 30 samples | extracted | imbalance | met |
 | isolation | at least 25 dB | 54.6 dB | 46.4 dB, ff_cold | extracted | sparam | met |
 | stability (mu) | above 1 | 1.150 | 1.118, ff_cold | extracted | stability, 40 s | met |
 | mode_switching | at most 2 ns | SWITCH_TT | see pending | extracted | switching, SWITCH_TIME | open |
 | supply_ripple | at most -40 dBc | -58.0 dBc | -48.6 dBc, ss_cold | extracted | ripple, 20 s | met |
-| supply_ripple_transient | at most -40 dBc | RT_TT | RT_TT, tt | extracted | ripple_tran, RT_TIME | met |
-| power | at most 100 mW | POWER | POWER, tt | extracted | function | met |
-| function_typical | at least 6 dB | FN_GAIN | FN_GAIN, tt | extracted | function, FN_TIME | met |
+| supply_ripple_transient | at most -40 dBc | -55.5 dBc | -55.5 dBc, tt | extracted | ripple_tran, about 6 min | met |
+| power | at most 100 mW | 54.1 mW | 54.1 mW, tt | extracted | function | met |
+| function_typical | at least 6 dB | 7.10 dB | 7.10 dB, tt | extracted | function, about 35 min | met |
 | function (state errors) | 0 | FN_ERR | FN_ERR_WORST | extracted | function | FN_STATUS |
 | bias_stability | at least 45 deg | 53.7 deg | 53.7 deg, tt | schematic | bias, 10 s | met |
 | return_loss (stretch) | at least 8 dB | 15.9 dB | 14.3 dB, ss_hot | extracted | sparam | met |
@@ -77,15 +77,15 @@ not met stand in `signoff/pending` with their reason.
 | feed_drop | at most 0.3 V | 0.25 V | 0.25 V, ss_hot | schematic | feed | met |
 | tap_balance | at most 15 % | 7.7 % | 11.6 %, ff_cold | extracted | core, 5 s | met |
 | section_current | 2.7 to 5.5 mA | 4.01 mA | 2.97 mA, ss_cold; 4.18 mA, ss_hot | extracted load | bias | met |
-| bias_ready | at most 50 ns | READY_TT | READY_WORST | extracted load | startup, STARTUP_TIME | met |
-| supply_ripple_transient_corners | at most -40 dBc | RT_TT | RT_WORST | extracted | ripple_tran | met |
-| detector_trip (30 samples at tt) | 0 | | DT_TT | schematic | detector_trip, 30 x 30 s | met |
+| bias_ready | at most 50 ns | 31.4 ns | 41.5 ns, ss_cold | extracted load | startup, about 1 min | met |
+| supply_ripple_transient_corners | at most -40 dBc | -55.5 dBc | -53.2 dBc, ss_cold | extracted | ripple_tran | met |
+| detector_trip (30 samples at tt) | 0 | | 0 in every sample | schematic | detector_trip, 30 x 30 s | met |
 | detector_trip_corners | 0 | 0 | 0 | schematic | detector_trip | met |
-| detector_trip_hot (30 samples at ss_hot) | 0 | | DT_HOT | schematic | detector_trip | met |
-| detector_trip_level | -25 to -17 dBm | DTL_TT | DTL_WORST | schematic | detector_trip | met |
-| detector_vce | at most 1.6 V | DV_TT | DV_WORST | schematic | detector_trip | met |
-| driver_base_delay | at most 0.9 ns | DB_TT | DB_WORST | extracted load | driver, DRIVER_TIME | open |
-| driver_switch_delay | at most 0.4 ns | DS_TT | DS_WORST | extracted load | driver | open |
+| detector_trip_hot (30 samples at ss_hot) | 0 | | 0 in every sample | schematic | detector_trip | met |
+| detector_trip_level | -25 to -17 dBm | -21.6 dBm | -19.5 dBm, ss_hot; -23.9 dBm, ff_cold | schematic | detector_trip | met |
+| detector_vce | at most 1.6 V | 1.41 V | 1.58 V, ff_cold | schematic | detector_trip | met |
+| driver_base_delay | at most 0.9 ns | 1.37 ns | 2.01 ns, ss_hot | extracted load | driver, about 1 min | open |
+| driver_switch_delay | at most 0.4 ns | 1.17 ns | 1.67 ns, ss_hot | extracted load | driver | open |
 | model_agreement, logic_bench, logic_reset, flow_* | | | | | not built yet | open |
 
 The drawn cells have configurations of their own (kind analog), run by `make
@@ -130,7 +130,19 @@ Every run has ngspice's safe-operating-area warnings on (`warn=1`, up to 100 a d
 the configuration's `[spice]` options). The warnings that stay, from the run above, are
 these, and each is expected:
 
-SOA_LIST
+- The cascodes of every section that is off or reversed (XQ2 and XQ3 of `bda_core`, x30 to
+  x37 once extracted) hold the line's 2.36 to 2.62 V in every bench of the whole circuit,
+  and the same devices pass 1.6 V for a few hundred picoseconds while they switch (driver
+  bench, up to 1.64 V). Their bases are held low through the driver's NMOS and 100 ohm,
+  which is the BVcer case. The model's vce_max stands for BVceo, the open-base case, and
+  the base-collector junction stays far under its 5.1 V limit.
+- The detector benches load the bias block with four bench-only sections whose off
+  reverse cascodes warn for the same reason (2.4 to 2.5 V).
+- During power-up, before the bias reaches them, the detector's QK and QOP (up to 2.05 V)
+  and the bias block's QI1 (1.62 V) in `function` and `switching`, and the sections' off
+  cascodes in `startup`, pass 1.6 V while they carry almost no current. Once the bias is
+  up no detector or bias-block HBT warns; `detector_trip` prints the detector's largest
+  Vce over its run (row `detector_vce`).
 
 ## Use
 
