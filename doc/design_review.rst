@@ -152,7 +152,7 @@ schematic, in ``signoff run signoff/dinsplit.toml`` unless a row names another r
        and lossless inductors kept it). Line inductors of 0.85 nH (about 59 ohm, cut-off
        near 22 GHz) flatten it. The section current now rises with temperature (PTAT
        from a Widlar cell, 4.0 mA at tt), the series switch is 160 um behind a 0.15 nH
-       port inductor. Gain at ss_hot is GAIN_SS_HOT dB extracted
+       port inductor. Gain at ss_hot is 4.56 dB extracted
      - ``sparam`` at every corner, extracted
    * - L2
      - The cascode driver's latch pull-ups set the switching time (base at 90 % after
@@ -181,7 +181,7 @@ schematic, in ``signoff run signoff/dinsplit.toml`` unless a row names another r
      - blocks supply ripple
      - Fast helper loop (140 to 280 MHz), the follower's collector on a filtered node,
        the PTAT gate held to vdd, and a replica of the sections' own C1 feed-through in
-       the reference pair. ``ripple_tran`` gives RIPPLE_TRAN dBc over the corners
+       the reference pair. ``ripple_tran`` gives -53.2 to -57.6 dBc over the corners
      - ``ripple`` and ``ripple_tran`` at every corner (row
        ``supply_ripple_transient_corners``)
    * - L6
@@ -218,7 +218,7 @@ schematic, in ``signoff run signoff/dinsplit.toml`` unless a row names another r
        base node carries 24.8 fF of wiring. The emitter and ground metal, 0.39 ohm at the
        kit's worst figures, sits beside each extracted core at the top level
        (``core_ground``), and the bias reference pair carries eight times that, so the
-       section current tracks. Gain at ss_hot is GAIN_SS_HOT dB extracted
+       section current tracks. Gain at ss_hot is 4.56 dB extracted
      - ``sparam`` on the extracted core, ``section_alone`` in ``signoff/bda_core.toml``
    * - L10
      - Isolation and mu came from ideal supplies and ground
@@ -226,7 +226,7 @@ schematic, in ``signoff run signoff/dinsplit.toml`` unless a row names another r
      - ``sparam`` and ``stability`` feed vdd and vddl through 1 nH and 0.5 ohm and
        return ground through 0.5 nH and 0.25 ohm. This found the inductor model's end
        capacitances tied to node 0, which made mu 0.05 at 21 GHz; they now go to the
-       chip's ground. Isolation is at least ISOLATION dB and mu at least MU
+       chip's ground. Isolation is at least 46.4 dB and mu at least 1.118
      - ``sparam`` and ``stability`` at every corner
 
 The minor points: ``benches/states.inc`` holds the one state table as vectors that

@@ -48,13 +48,16 @@ waveforms and `benches/post/` measures them.
 
 ## Results
 
-Figures come from one run of `make check` (`.ci/run`) on a clean clone on 8 cores, run
-`signoff run signoff/dinsplit.toml` of the commit that closed the corners, unless a row
-says otherwise. `bda_core` and `sw_pair` are extracted from their layouts in every bench of
-the whole circuit, and every other block is its schematic, so a row's view is "extracted"
-where the drawn cells are in its bench and "schematic" where they are not. Each row gives
-the worst corner; the run time is that of the tt run inside the parallel run. Rows that are
-not met stand in `signoff/pending` with their reason.
+Figures come from one run of `.ci/run` (`make check`) on a clean clone on 8 cores, with
+other simulations sharing the machine. After that run two benches changed: `switching`
+went back to 30 ns between changes and `function` hands its tone over with a ramp. Their
+rows give the figures of that run where it finished, and of `signoff sim
+signoff/dinsplit.toml switching --corner tt` for the switching figure. `bda_core` and
+`sw_pair` are extracted from their layouts in every bench of the whole circuit, and every
+other block is its schematic, so a row's view is "extracted" where the drawn cells are in
+its bench and "schematic" where they are not. Each row gives the worst corner; the run
+time is that of the tt run inside the parallel run. Rows that are not met stand in
+`signoff/pending` with their reason.
 
 | row | limit | tt | worst, where | view | bench, time at tt | status |
 |---|---|---|---|---|---|---|
@@ -64,12 +67,12 @@ not met stand in `signoff/pending` with their reason.
 | imbalance_phase | at most 4 deg | | 1.08 deg, tt, worst of 30 samples | extracted | imbalance | met |
 | isolation | at least 25 dB | 54.6 dB | 46.4 dB, ff_cold | extracted | sparam | met |
 | stability (mu) | above 1 | 1.150 | 1.118, ff_cold | extracted | stability, 40 s | met |
-| mode_switching | at most 2 ns | SWITCH_TT | see pending | extracted | switching, SWITCH_TIME | open |
+| mode_switching | at most 2 ns | 2.425 ns | see pending | extracted | switching, about 18 min | open |
 | supply_ripple | at most -40 dBc | -58.0 dBc | -48.6 dBc, ss_cold | extracted | ripple, 20 s | met |
 | supply_ripple_transient | at most -40 dBc | -55.5 dBc | -55.5 dBc, tt | extracted | ripple_tran, about 6 min | met |
 | power | at most 100 mW | 54.1 mW | 54.1 mW, tt | extracted | function | met |
 | function_typical | at least 6 dB | 7.10 dB | 7.10 dB, tt | extracted | function, about 35 min | met |
-| function (state errors) | 0 | FN_ERR | FN_ERR_WORST | extracted | function | FN_STATUS |
+| function (state errors) | 0 | 0 | 0 at ss_hot; ff_cold stopped, ss_cold timed out | extracted | function | open |
 | bias_stability | at least 45 deg | 53.7 deg | 53.7 deg, tt | schematic | bias, 10 s | met |
 | return_loss (stretch) | at least 8 dB | 15.9 dB | 14.3 dB, ss_hot | extracted | sparam | met |
 | detector_slope (stretch) | at least 10 mV/dB | 30.9 mV/dB | 17.6 mV/dB, ss_hot | schematic | detector, 50 s | met |
@@ -99,7 +102,7 @@ layout-signoff` in CI:
 The transient benches are budgeted by their simulated length: function 235 ns (its states
 start 50 ns after power-up), switching 296 ns (first change at 60 ns, then every 20 ns),
 ripple_tran 100 ns, startup 200 ns, detector_trip 104 ns, with a 5 ps largest step in the
-RF ones. The whole run took CI_TIME, over the 30 minutes aimed at: `function` takes most of
+RF ones. The whole run took about 62 minutes, over the 30 minutes aimed at: `function` takes most of
 it, because the sequencer's stock-cell buffers and its d_cosim bridge double the cost of
 each time step (a 40 ns trial took 2.2 minutes with static controls and 5.5 minutes with
 the logic), and the cold corners run slower still.
@@ -154,13 +157,16 @@ from `signoff run signoff/dinsplit.toml` is signed off. What is not met yet is l
 Two commands do all the set-up on a fresh machine:
 
     make function     # the whole circuit with its logic at typical
-    make check        # netlists, logic, measurement tests, then signoff run
+    make check        # netlists, layouts, logic, measurement tests, signoff run, drawn cells
 
 `make check` is what CI runs (`.ci/run` adds the system packages first). The kit
-(ihp-sg13g2 under `$PDK_ROOT`), xschem, ngspice with d_cosim, Icarus Verilog and `signoff`
-come with the machine.
+(ihp-sg13g2 under `$PDK_ROOT`), xschem, ngspice with d_cosim, Icarus Verilog, Magic, KLayout
+and `signoff` come with the machine. `make crossings` runs each block's short bench at the
+corners that cross the specification's ranges, outside CI, and `make layout-png` draws
+the layout pictures.
 
 ## Documents
 
 - `doc/design_review.rst`: the review findings and the run that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `doc/corners.rst`: the blocks at the corners that cross the specification's ranges.
