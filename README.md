@@ -52,7 +52,7 @@ Figures come from one run of `.ci/run` (`make check`) on a clean clone on 8 core
 other simulations sharing the machine. After that run two benches changed: `switching`
 went back to 30 ns between changes and `function` hands its tone over with a ramp. Their
 rows give the figures of that run where it finished, and of `signoff sim
-signoff/dinsplit.toml switching --corner tt` for the switching figure. `bda_core` and
+signoff/dinsplit.toml switching --corner tt` (and ss_cold, ff_cold) for the switching figures. `bda_core` and
 `sw_pair` are extracted from their layouts in every bench of the whole circuit, and every
 other block is its schematic, so a row's view is "extracted" where the drawn cells are in
 its bench and "schematic" where they are not. Each row gives the worst corner; the run
@@ -67,7 +67,7 @@ time is that of the tt run inside the parallel run. Rows that are not met stand 
 | imbalance_phase | at most 4 deg | | 1.08 deg, tt, worst of 30 samples | extracted | imbalance | met |
 | isolation | at least 25 dB | 54.6 dB | 46.4 dB, ff_cold | extracted | sparam | met |
 | stability (mu) | above 1 | 1.150 | 1.118, ff_cold | extracted | stability, 40 s | met |
-| mode_switching | at most 2 ns | 2.425 ns | see pending | extracted | switching, about 18 min | open |
+| mode_switching | at most 2 ns | 2.425 ns | 4.075 ns, ff_cold | extracted | switching, about 18 min | open |
 | supply_ripple | at most -40 dBc | -58.0 dBc | -48.6 dBc, ss_cold | extracted | ripple, 20 s | met |
 | supply_ripple_transient | at most -40 dBc | -55.5 dBc | -55.5 dBc, tt | extracted | ripple_tran, about 6 min | met |
 | power | at most 100 mW | 54.1 mW | 54.1 mW, tt | extracted | function | met |
