@@ -306,3 +306,20 @@ States held 20 ns in the switching bench
    slow tail 20 ns later. The states are held 30 ns again. The same timing stopped the
    ff_cold run at 260 ns with "timestep too small" at an idle CE, which itl4=100 did not
    cure.
+
+Whole-circuit runs that stop at ff_cold or find no operating point
+   In the clean-clone run the function transient at ff_cold stopped at 157.7 ns with
+   "timestep too small" at an idle CE of core a1, just after the tone moved from P2 to
+   P3 through a step in a B source, and mismatch sample 27 of ``imbalance`` found no
+   operating point in any analysis, even with the 1 Gohm node shunt. The tone now moves
+   with a 0.1 ns ramp and the function bench has the shunt too, and ``imbalance`` raises
+   the operating point's iteration, gmin and source steps. Neither fix had been rerun
+   over its whole bench when this was written, so rows ``function``,
+   ``imbalance_amplitude`` and ``imbalance_phase`` are listed as open.
+
+Function bench over an hour at ss_cold
+   With the drawn cells extracted, the function bench took 22 minutes at tt alone and
+   more than 60 at ss_cold inside the parallel run. A 40 ns trial took 2.2 minutes with
+   static controls, 3.4 minutes with the sequencer but without its 23 stock-cell
+   buffers, and 5.5 minutes as built, so the logic's buffers and bridge more than double
+   the cost of each time step. The whole CI run took 63 minutes against the 30 aimed at.
