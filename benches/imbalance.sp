@@ -14,9 +14,9 @@ v3 p3 0 dc 0 ac 0 portnum 3 z0 50
 
 xdut p1 p2 p3 vdd vddl 0 iref fwd_a rev_a fwd_b rev_b sw_a sw_b det_p det_n det_hi dinsplit
 
-* A 1 Gohm shunt on every node and more gmin and source steps, because mismatch sample
-* 16 at tt found no operating point without the shunt, and sample 27 none with it.
-.option rshunt=1e9 itl1=1000 gminsteps=100 srcsteps=100
+* A 1 Gohm shunt on every node, because mismatch sample 16 at tt found no operating
+* point without it. Sample 27 finds none even with it.
+.option rshunt=1e9
 
 .control
 set num_threads=1
