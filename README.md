@@ -72,7 +72,7 @@ time is that of the tt run inside the parallel run. Rows that are not met stand 
 | supply_ripple_transient | at most -40 dBc | -55.5 dBc | -55.5 dBc, tt | extracted | ripple_tran, about 6 min | met |
 | power | at most 100 mW | 54.1 mW | 54.1 mW, tt | extracted | function | met |
 | function_typical | at least 6 dB | 7.10 dB | 7.10 dB, tt | extracted | function, about 35 min | met |
-| function (state errors) | 0 | 0 | 0 at ss_hot; ff_cold stopped, ss_cold timed out | extracted | function | open |
+| function (state errors) | 0 | 0 | 0 at ss_hot; 0 at ff_cold in a later `signoff sim` run (8.89 dB); ss_cold did not finish within the time-out in either whole run | extracted | function | met where run |
 | bias_stability | at least 45 deg | 53.7 deg | 53.7 deg, tt | schematic | bias, 10 s | met |
 | return_loss (stretch) | at least 8 dB | 15.9 dB | 14.3 dB, ss_hot | extracted | sparam | met |
 | detector_slope (stretch) | at least 10 mV/dB | 30.9 mV/dB | 17.6 mV/dB, ss_hot | schematic | detector, 50 s | met |
