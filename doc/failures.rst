@@ -312,9 +312,10 @@ Whole-circuit runs that stop at ff_cold or find no operating point
    "timestep too small" at an idle CE of core a1, just after the tone moved from P2 to
    P3 through a step in a B source, and mismatch sample 27 of ``imbalance`` found no
    operating point in any analysis, even with the 1 Gohm node shunt. The tone now moves
-   with a 0.1 ns ramp and the function bench has the shunt too. Raising the operating
-   point's iteration, gmin and source steps in ``imbalance`` made each sample take about
-   ten times as long and was not kept. Rows ``function``, ``imbalance_amplitude`` and
+   with a 0.1 ns ramp and the function bench has the shunt too. With them the ff_cold
+   run completes with no state error (8.89 dB, ``signoff sim`` at ff_cold). Raising the
+   operating point's iteration, gmin and source steps in ``imbalance`` made each sample
+   take about ten times as long and was not kept, so rows ``imbalance_amplitude`` and
    ``imbalance_phase`` are listed as open.
 
 Function bench over an hour at ss_cold
