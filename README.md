@@ -63,8 +63,8 @@ time is that of the tt run inside the parallel run. Rows that are not met stand 
 |---|---|---|---|---|---|---|
 | gain_typical | at least 6 dB | 6.87 dB | 6.87 dB, tt | extracted | sparam, 20 s | met |
 | gain | at least 4 dB | 6.87 dB | 4.56 dB, ss_hot | extracted | sparam | met |
-| imbalance_amplitude | at most 0.5 dB | | 0.27 dB, tt, worst of 30 samples | extracted | imbalance, 30 x 30 s | met |
-| imbalance_phase | at most 4 deg | | 1.08 deg, tt, worst of 30 samples | extracted | imbalance | met |
+| imbalance_amplitude | at most 0.5 dB | | 0.27 dB, tt, worst of 29 samples; sample 27 found no operating point | extracted | imbalance, 30 x 30 s | open |
+| imbalance_phase | at most 4 deg | | 1.08 deg, tt, worst of 29 samples; sample 27 as above | extracted | imbalance | open |
 | isolation | at least 25 dB | 54.6 dB | 46.4 dB, ff_cold | extracted | sparam | met |
 | stability (mu) | above 1 | 1.150 | 1.118, ff_cold | extracted | stability, 40 s | met |
 | mode_switching | at most 2 ns | 2.425 ns | 4.075 ns, ff_cold | extracted | switching, about 18 min | open |
@@ -100,9 +100,9 @@ layout-signoff` in CI:
 | `signoff/sw_pair.toml` | DRC clean, LVS match, 65.8 fF of wiring, planted layout fault caught | switch_loss, at most 3.0 dB | 2.83 dB, ss_hot |
 
 The transient benches are budgeted by their simulated length: function 235 ns (its states
-start 50 ns after power-up), switching 296 ns (first change at 60 ns, then every 20 ns),
+start 50 ns after power-up), switching 406 ns (first change at 60 ns, then every 30 ns),
 ripple_tran 100 ns, startup 200 ns, detector_trip 104 ns, with a 5 ps largest step in the
-RF ones. The whole run took about 62 minutes, over the 30 minutes aimed at: `function` takes most of
+RF ones. The whole run took about 63 minutes, over the 30 minutes aimed at: `function` takes most of
 it, because the sequencer's stock-cell buffers and its d_cosim bridge double the cost of
 each time step (a 40 ns trial took 2.2 minutes with static controls and 5.5 minutes with
 the logic), and the cold corners run slower still.
