@@ -80,7 +80,10 @@ tests: $(VENV)/bin/pytest
 signoff: netlists rtl layout
 	signoff run $(CONFIG)
 
-check: netlists layout tests signoff layout-signoff
+# The drawn cells' sign-off runs beside the whole circuit's, on the cores that its
+# longest transients leave idle.
+check: netlists rtl layout tests
+	$(MAKE) -j2 -O signoff layout-signoff
 
 clean:
 	rm -rf build

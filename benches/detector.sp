@@ -34,9 +34,8 @@ rtestern det_n 0 1meg
 ctestern det_n 0 10p
 xload load_out det_hi vddl 0 sg13g2_buf_1
 
-* KLU, which the configuration selects, loses the operating point of this
-* deck in some corners and mismatch samples (NaN on an HBT thermal node), so
-* the deck goes back to the Sparse solver.
+* KLU lost the operating point of this deck in some corners and mismatch
+* samples (NaN on an HBT thermal node), so the deck names the Sparse solver.
 .option method=gear sparse
 
 .control

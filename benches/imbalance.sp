@@ -14,9 +14,12 @@ v3 p3 0 dc 0 ac 0 portnum 3 z0 50
 
 xdut p1 p2 p3 vdd vddl 0 iref fwd_a rev_a fwd_b rev_b sw_a sw_b det_p det_n det_hi dinsplit
 
-* A 1 Gohm shunt on every node, because mismatch sample 16 at tt found no operating
-* point without it. Sample 27 finds none even with it.
-.option rshunt=1e9
+* The operating point is fragile in some mismatch samples: Newton starts with NaN on an
+* HBT thermal node and gmin stepping then finds a singular internal base. With Sparse,
+* sample 27 found no operating point, and with KLU alone samples 14 and 20. KLU with a
+* stricter pivot and a 100 Mohm shunt on every node converges in all 30 samples and moves
+* the figures by under 0.001 dB.
+.option klu pivrel=1e-2 rshunt=1e8
 
 .control
 set num_threads=1
