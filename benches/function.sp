@@ -61,7 +61,9 @@ ctester_p det_p vss 10p
 rtester_n det_n vss 1meg
 ctester_n det_n vss 10p
 
-.option method=gear rshunt=1e9
+* The trapezoidal rule with KLU runs 2.4 times as fast as Gear with Sparse here and
+* damps the carrier less. A 6.25 ps largest step stopped it at an idle CE, so it stays 5 ps.
+.option method=trap rshunt=1e9 klu
 .control
 set num_threads=1
 save v(p1) v(p2) v(p3) v(vdd) v(vddl) v(fwd_a) v(rev_a) v(fwd_b) v(rev_b) v(sw_a) v(sw_b) v(done) v(pass) v(det_hi) i(vsupply) i(vlogic)

@@ -88,8 +88,9 @@ rsource_3 tone_3 p3 50
 xdut p1 p2 p3 vdd vddl vss iref fwd_a rev_a fwd_b rev_b sw_a sw_b det_p det_n det_hi dinsplit
 
 * A 1 Gohm shunt on every node, because the earlier edge timing stopped with "timestep
-* too small" at a saturated idle CE at ff_cold without it. It draws nanoamperes.
-.option method=gear rshunt=1e9
+* too small" at a saturated idle CE at ff_cold without it. It draws nanoamperes. Gear
+* stays here, because the trapezoidal rule ran no faster and moved one settling time.
+.option method=gear rshunt=1e9 klu
 .csparam stop={stop}
 .tran 5p {stop} 0 5p
 .control

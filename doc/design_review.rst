@@ -79,7 +79,9 @@ row says otherwise.
    * - R9
      - The function bench's CPU time was underestimated
      - risks the CI aim
-     - States are held 10 ns and the bench simulates 200 ns
+     - States are held 10 ns, and the bench simulates 235 ns, 50 ns of it power-up. It
+       integrates with the trapezoidal rule and KLU, 2.4 times as fast as Gear with
+       Sparse in an 80 ns trial at tt, with gains 0.02 to 0.03 dB higher
      - run times in the README
    * - R10
      - The level shifters are too slow at ss_cold

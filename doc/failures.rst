@@ -324,3 +324,26 @@ Function bench over an hour at ss_cold
    static controls, 3.4 minutes with the sequencer but without its 23 stock-cell
    buffers, and 5.5 minutes as built, so the logic's buffers and bridge more than double
    the cost of each time step. The whole CI run took 63 minutes against the 30 aimed at.
+
+Operating point lost in single mismatch samples
+   Every operating point of the whole circuit starts with NaN on an npn13G2 thermal
+   node, and gmin stepping then meets a singular internal base node in a few mismatch
+   samples, at a different transistor in each. With the Sparse solver sample 27 of
+   ``imbalance`` found none, with KLU samples 14 and 20, with KLU and a stricter pivot
+   (pivrel=1e-2) sample 20 with the 1 Gohm shunt and sample 2 without it, and a
+   transient operating point with ramped supplies left the following analyses with a
+   zero operating point, so it was dropped. KLU with pivrel=1e-2 and a 100 Mohm shunt on
+   every node converges in all 30 samples: 0.273 dB and 1.08 deg worst, within 0.001 dB
+   of the Sparse figures in the samples that converged both ways, and 14 s a sample
+   against 30 s (``signoff sim`` with 30 samples at tt).
+
+Trapezoidal integration in the switching bench
+   To cut CPU time, ``function`` and ``switching`` were tried with trapezoidal
+   integration and KLU. In an 80 ns trial of ``function`` at tt the trapezoidal rule
+   took 17,900 time points and 77,000 iterations against Gear's 27,000 and 134,000,
+   gave 0.02 to 0.03 dB more gain (Gear damps the carrier a little at 20 points a
+   period), and with KLU ran 2.4 times as fast. ``switching`` did not gain: at tt it ran
+   longer than with Gear, and DIV_DUAL to DIV_P2 settled in 2.775 ns against 1.775 ns,
+   the other changes within 0.1 ns. ``switching`` keeps Gear, with KLU. With a 6.25 ps
+   largest step the trapezoidal ``function`` stopped at 27.5 ns with "timestep too
+   small" at a CE, so it keeps 5 ps.
