@@ -347,3 +347,10 @@ Trapezoidal integration in the switching bench
    the other changes within 0.1 ns. ``switching`` keeps Gear, with KLU. With a 6.25 ps
    largest step the trapezoidal ``function`` stopped at 27.5 ns with "timestep too
    small" at a CE, so it keeps 5 ps.
+
+ripple_tran time-out in the crowded CI run
+   In the clean-clone run after the KLU change, ``ripple_tran`` at ss_cold started last,
+   beside seven other runs, and passed its 15-minute time-out after 13.7 CPU minutes,
+   so the row ``supply_ripple_transient_corners`` gave no value there and the run ended
+   SIGNOFF FAIL after 62 minutes. The time-out is now 30 minutes and the row comes first
+   among the project's rows, so its corners are queued earlier.

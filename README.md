@@ -48,41 +48,39 @@ waveforms and `benches/post/` measures them.
 
 ## Results
 
-Figures come from one run of `.ci/run` (`make check`) on a clean clone on 8 cores, with
-other simulations sharing the machine. After that run two benches changed: `switching`
-went back to 30 ns between changes and `function` hands its tone over with a ramp. Their
-rows give the figures of that run where it finished, and of `signoff sim
-signoff/dinsplit.toml switching --corner tt` (and ss_cold, ff_cold) for the switching figures. `bda_core` and
-`sw_pair` are extracted from their layouts in every bench of the whole circuit, and every
-other block is its schematic, so a row's view is "extracted" where the drawn cells are in
-its bench and "schematic" where they are not. Each row gives the worst corner; the run
-time is that of the tt run inside the parallel run. Rows that are not met stand in
+Figures come from one run of `.ci/run` (`make check`) on a clean clone on 8 cores, with an
+empty HOME, of the commit that brought KLU to `imbalance`, `function` and `switching` and the
+trapezoidal rule to `function`. `bda_core` and `sw_pair` are extracted from their layouts in
+every bench of the whole circuit, and every other block is its schematic, so a row's view is
+"extracted" where the drawn cells are in its bench and "schematic" where they are not. Each
+row gives the worst corner. The time is that of the bench's run at tt inside the parallel
+run, from its deck's start to the end of its script. Rows that are not met stand in
 `signoff/pending` with their reason.
 
 | row | limit | tt | worst, where | view | bench, time at tt | status |
 |---|---|---|---|---|---|---|
-| gain_typical | at least 6 dB | 6.87 dB | 6.87 dB, tt | extracted | sparam, 20 s | met |
+| gain_typical | at least 6 dB | 6.87 dB | 6.87 dB, tt | extracted | sparam, 55 s | met |
 | gain | at least 4 dB | 6.87 dB | 4.56 dB, ss_hot | extracted | sparam | met |
-| imbalance_amplitude | at most 0.5 dB | | 0.27 dB, tt, worst of 29 samples; sample 27 found no operating point | extracted | imbalance, 30 x 30 s | open |
-| imbalance_phase | at most 4 deg | | 1.08 deg, tt, worst of 29 samples; sample 27 as above | extracted | imbalance | open |
+| imbalance_amplitude | at most 0.5 dB | | 0.27 dB, tt, worst of 30 samples | extracted | imbalance, 30 x 17 s | met |
+| imbalance_phase | at most 4 deg | | 1.08 deg, tt, worst of 30 samples | extracted | imbalance | met |
 | isolation | at least 25 dB | 54.6 dB | 46.4 dB, ff_cold | extracted | sparam | met |
-| stability (mu) | above 1 | 1.150 | 1.118, ff_cold | extracted | stability, 40 s | met |
-| mode_switching | at most 2 ns | 2.425 ns | 4.075 ns, ff_cold | extracted | switching, about 18 min | open |
-| supply_ripple | at most -40 dBc | -58.0 dBc | -48.6 dBc, ss_cold | extracted | ripple, 20 s | met |
-| supply_ripple_transient | at most -40 dBc | -55.5 dBc | -55.5 dBc, tt | extracted | ripple_tran, about 6 min | met |
+| stability (mu) | above 1 | 1.150 | 1.118, ff_cold | extracted | stability, 60 s | met |
+| mode_switching | at most 2 ns | 2.425 ns | 4.075 ns, ff_cold; 2.275 ns, ss_hot; 2.125 ns, ss_cold | extracted | switching, 30 min | open |
+| supply_ripple | at most -40 dBc | -58.0 dBc | -48.6 dBc, ss_cold | extracted | ripple, 16 s | met |
+| supply_ripple_transient | at most -40 dBc | -55.5 dBc | -55.5 dBc, tt | extracted | ripple_tran, 12 min | met |
 | power | at most 100 mW | 54.1 mW | 54.1 mW, tt | extracted | function | met |
-| function_typical | at least 6 dB | 7.10 dB | 7.10 dB, tt | extracted | function, about 35 min | met |
-| function (state errors) | 0 | 0 | 0 at ss_hot; 0 at ff_cold in a later `signoff sim` run (8.89 dB); ss_cold did not finish within the time-out in either whole run | extracted | function | met where run |
-| bias_stability | at least 45 deg | 53.7 deg | 53.7 deg, tt | schematic | bias, 10 s | met |
+| function_typical | at least 6 dB | 7.13 dB | 7.13 dB, tt | extracted | function, 24 min | met |
+| function (state errors) | 0 | 0 | 0 at every corner; smallest enabled gain 5.17 dB at ss_hot, 6.37 dB at ss_cold, 8.92 dB at ff_cold | extracted | function | met |
+| bias_stability | at least 45 deg | 53.7 deg | 53.7 deg, tt | schematic | bias, 5 s | met |
 | return_loss (stretch) | at least 8 dB | 15.9 dB | 14.3 dB, ss_hot | extracted | sparam | met |
-| detector_slope (stretch) | at least 10 mV/dB | 30.9 mV/dB | 17.6 mV/dB, ss_hot | schematic | detector, 50 s | met |
+| detector_slope (stretch) | at least 10 mV/dB | 30.9 mV/dB | 17.6 mV/dB, ss_hot | schematic | detector, 2.3 min | met |
 | feed_impedance | at least 100 ohm | 124 ohm | 121 ohm, ff_cold | schematic | feed, under 1 s | met |
 | feed_drop | at most 0.3 V | 0.25 V | 0.25 V, ss_hot | schematic | feed | met |
-| tap_balance | at most 15 % | 7.7 % | 11.6 %, ff_cold | extracted | core, 5 s | met |
+| tap_balance | at most 15 % | 7.7 % | 11.6 %, ff_cold | extracted | core, 1 s | met |
 | section_current | 2.7 to 5.5 mA | 4.01 mA | 2.97 mA, ss_cold; 4.18 mA, ss_hot | extracted load | bias | met |
 | bias_ready | at most 50 ns | 31.4 ns | 41.5 ns, ss_cold | extracted load | startup, about 1 min | met |
-| supply_ripple_transient_corners | at most -40 dBc | -55.5 dBc | -53.2 dBc, ss_cold | extracted | ripple_tran | met |
-| detector_trip (30 samples at tt) | 0 | | 0 in every sample | schematic | detector_trip, 30 x 30 s | met |
+| supply_ripple_transient_corners | at most -40 dBc | -55.5 dBc | -53.2 dBc, ss_cold (earlier run; timed out in this one); -54.0 dBc, ff_cold | extracted | ripple_tran | met where run |
+| detector_trip (30 samples at tt) | 0 | | 0 in every sample | schematic | detector_trip, 30 x 77 s | met |
 | detector_trip_corners | 0 | 0 | 0 | schematic | detector_trip | met |
 | detector_trip_hot (30 samples at ss_hot) | 0 | | 0 in every sample | schematic | detector_trip | met |
 | detector_trip_level | -25 to -17 dBm | -21.6 dBm | -19.5 dBm, ss_hot; -23.9 dBm, ff_cold | schematic | detector_trip | met |
@@ -102,10 +100,13 @@ layout-signoff` in CI:
 The transient benches are budgeted by their simulated length: function 235 ns (its states
 start 50 ns after power-up), switching 406 ns (first change at 60 ns, then every 30 ns),
 ripple_tran 100 ns, startup 200 ns, detector_trip 104 ns, with a 5 ps largest step in the
-RF ones. The whole run took about 63 minutes, over the 30 minutes aimed at: `function` takes most of
-it, because the sequencer's stock-cell buffers and its d_cosim bridge double the cost of
-each time step (a 40 ns trial took 2.2 minutes with static controls and 5.5 minutes with
-the logic), and the cold corners run slower still.
+RF ones. The whole run took 62 minutes, twice the 30 minutes aimed at, and ended SIGNOFF FAIL only because `ripple_tran` at ss_cold passed its 15-minute time-out in the crowded run (13.7 CPU minutes); the time-out is now 30 minutes. Its runs add
+up to about 400 CPU minutes: switching 128, function 99, detector_trip 92 (64 runs),
+ripple_tran 45, the rest under 10 each. A run is also two to three times slower beside seven
+others than alone (a detector_trip run takes 27 s alone and 77 s in the parallel run), so
+the eight cores give less than eight times one. `function` integrates with the trapezoidal
+rule and KLU, 2.4 times as fast as Gear with Sparse, and `imbalance` and `switching` use
+KLU; the design failures keep what was tried.
 
 ## Layout
 
