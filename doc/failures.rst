@@ -354,3 +354,5 @@ ripple_tran time-out in the crowded CI run
    so the row ``supply_ripple_transient_corners`` gave no value there and the run ended
    SIGNOFF FAIL after 62 minutes. The time-out is now 30 minutes and the row comes first
    among the project's rows, so its corners are queued earlier.
+   In the next clean-clone run (59 minutes, SIGNOFF OPEN) ``switching`` at ff_cold took
+   38.6 of its 40 minutes, so its time-out is now 60 minutes.

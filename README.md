@@ -50,7 +50,7 @@ waveforms and `benches/post/` measures them.
 
 Figures come from one run of `.ci/run` (`make check`) on a clean clone on 8 cores, with an
 empty HOME, of the commit that brought KLU to `imbalance`, `function` and `switching` and the
-trapezoidal rule to `function`. `bda_core` and `sw_pair` are extracted from their layouts in
+trapezoidal rule to `function`, with 30 minutes for `ripple_tran`. `bda_core` and `sw_pair` are extracted from their layouts in
 every bench of the whole circuit, and every other block is its schematic, so a row's view is
 "extracted" where the drawn cells are in its bench and "schematic" where they are not. Each
 row gives the worst corner. The time is that of the bench's run at tt inside the parallel
@@ -79,7 +79,7 @@ run, from its deck's start to the end of its script. Rows that are not met stand
 | tap_balance | at most 15 % | 7.7 % | 11.6 %, ff_cold | extracted | core, 1 s | met |
 | section_current | 2.7 to 5.5 mA | 4.01 mA | 2.97 mA, ss_cold; 4.18 mA, ss_hot | extracted load | bias | met |
 | bias_ready | at most 50 ns | 31.4 ns | 41.5 ns, ss_cold | extracted load | startup, about 1 min | met |
-| supply_ripple_transient_corners | at most -40 dBc | -55.5 dBc | -53.2 dBc, ss_cold (earlier run; timed out in this one); -54.0 dBc, ff_cold | extracted | ripple_tran | met where run |
+| supply_ripple_transient_corners | at most -40 dBc | -55.5 dBc | -53.2 dBc, ss_cold | extracted | ripple_tran | met |
 | detector_trip (30 samples at tt) | 0 | | 0 in every sample | schematic | detector_trip, 30 x 77 s | met |
 | detector_trip_corners | 0 | 0 | 0 | schematic | detector_trip | met |
 | detector_trip_hot (30 samples at ss_hot) | 0 | | 0 in every sample | schematic | detector_trip | met |
@@ -100,7 +100,7 @@ layout-signoff` in CI:
 The transient benches are budgeted by their simulated length: function 235 ns (its states
 start 50 ns after power-up), switching 406 ns (first change at 60 ns, then every 30 ns),
 ripple_tran 100 ns, startup 200 ns, detector_trip 104 ns, with a 5 ps largest step in the
-RF ones. The whole run took 62 minutes, twice the 30 minutes aimed at, and ended SIGNOFF FAIL only because `ripple_tran` at ss_cold passed its 15-minute time-out in the crowded run (13.7 CPU minutes); the time-out is now 30 minutes. Its runs add
+RF ones. The whole run took 59 minutes, twice the 30 minutes aimed at, and ended SIGNOFF OPEN. In the crowded run `switching` at ff_cold took 38.6 of its 40 minutes, so its time-out is now 60 minutes (after that run). Its runs add
 up to about 400 CPU minutes: switching 128, function 99, detector_trip 92 (64 runs),
 ripple_tran 45, the rest under 10 each. A run is also two to three times slower beside seven
 others than alone (a detector_trip run takes 27 s alone and 77 s in the parallel run), so
