@@ -50,7 +50,9 @@ waveforms and `benches/post/` measures them.
 
 Figures come from one run of `.ci/run` (`make check`) on a clean clone on 8 cores, with an
 empty HOME, of the commit that brought KLU to `imbalance`, `function` and `switching` and the
-trapezoidal rule to `function`, with 30 minutes for `ripple_tran`. `bda_core` and `sw_pair` are extracted from their layouts in
+trapezoidal rule to `function`. That run ended SIGNOFF FAIL on one time-out (`ripple_tran` at ss_cold). A
+second run of the next commit, with 30 minutes for `ripple_tran`, ended SIGNOFF OPEN with the same figures
+(-53.2 dBc for `ripple_tran` at ss_cold), and its runs at tt took 10 to 20 % longer. `bda_core` and `sw_pair` are extracted from their layouts in
 every bench of the whole circuit, and every other block is its schematic, so a row's view is
 "extracted" where the drawn cells are in its bench and "schematic" where they are not. Each
 row gives the worst corner. The time is that of the bench's run at tt inside the parallel
@@ -100,7 +102,7 @@ layout-signoff` in CI:
 The transient benches are budgeted by their simulated length: function 235 ns (its states
 start 50 ns after power-up), switching 406 ns (first change at 60 ns, then every 30 ns),
 ripple_tran 100 ns, startup 200 ns, detector_trip 104 ns, with a 5 ps largest step in the
-RF ones. The whole run took 59 minutes, twice the 30 minutes aimed at, and ended SIGNOFF OPEN. In the crowded run `switching` at ff_cold took 38.6 of its 40 minutes, so its time-out is now 60 minutes (after that run). Its runs add
+RF ones. The second run took 59 minutes, twice the 30 minutes aimed at, and ended SIGNOFF OPEN. In the crowded run `switching` at ff_cold took 38.6 of its 40 minutes, so its time-out is now 60 minutes (after that run). Its runs add
 up to about 400 CPU minutes: switching 128, function 99, detector_trip 92 (64 runs),
 ripple_tran 45, the rest under 10 each. A run is also two to three times slower beside seven
 others than alone (a detector_trip run takes 27 s alone and 77 s in the parallel run), so
