@@ -356,3 +356,20 @@ ripple_tran time-out in the crowded CI run
    among the project's rows, so its corners are queued earlier.
    In the next clean-clone run (59 minutes, SIGNOFF OPEN) ``switching`` at ff_cold took
    38.6 of its 40 minutes, so its time-out is now 60 minutes.
+
+CI run time over 30 minutes
+   The earlier claim that a run goes two to three times slower beside seven others was
+   wrong: it set a detector_trip run in CI (77 s) against an older, shorter deck alone
+   (27 s). Eight copies of a 30 ns trial of today's detector_trip deck, started
+   together, took 24.6 to 28.8 s each, and one alone took 29.7 s. The eight cores give
+   eight times one, so about 400 CPU minutes cannot end under 50 minutes. Attempts:
+   (1) ``ripple_tran`` with the trapezoidal rule and KLU at a 5 ps largest step took
+   508 s at tt against 732 s with Gear at 4 ps, with -55.57 against -55.53 dBc, and is
+   kept. (2) The four section loads of the detector benches cost 40 % of a
+   detector_trip run (16.6 against 26.9 s in the 30 ns trial, 901 against 1341
+   equations); one ``section_load`` with m=4 in their place drew 4.63 mA against
+   17.1 mA, because the kit's npn13G2 gives its transistor m=1, so it was dropped.
+   (3) The trapezoidal rule in ``switching`` (above) ran no faster. What is left costs
+   time step by time step: 5 ps steps of the whole circuit with its 206 npn13G2, and
+   shorter runs would drop measured states or shorten the final-amplitude window,
+   which was not done.

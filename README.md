@@ -104,10 +104,11 @@ start 50 ns after power-up), switching 406 ns (first change at 60 ns, then every
 ripple_tran 100 ns, startup 200 ns, detector_trip 104 ns, with a 5 ps largest step in the
 RF ones. The second run took 59 minutes, twice the 30 minutes aimed at, and ended SIGNOFF OPEN. In the crowded run `switching` at ff_cold took 38.6 of its 40 minutes, so its time-out is now 60 minutes (after that run). Its runs add
 up to about 400 CPU minutes: switching 128, function 99, detector_trip 92 (64 runs),
-ripple_tran 45, the rest under 10 each. A run is also two to three times slower beside seven
-others than alone (a detector_trip run takes 27 s alone and 77 s in the parallel run), so
-the eight cores give less than eight times one. `function` integrates with the trapezoidal
-rule and KLU, 2.4 times as fast as Gear with Sparse, and `imbalance` and `switching` use
+ripple_tran 45, the rest under 10 each. In a trial eight runs at once went as fast as one alone (eight
+copies of a 30 ns detector_trip trial took 24.6 to 28.8 s each, one alone 29.7 s), so the
+whole run cannot end before about 400 / 8 = 50 minutes, and 30 minutes needs the CPU time
+nearly halved. `function` and `ripple_tran` integrate with the trapezoidal rule and KLU
+(2.4 and 1.4 times as fast as before), and `imbalance` and `switching` use
 KLU; the design failures keep what was tried.
 
 ## Layout
