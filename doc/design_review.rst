@@ -81,7 +81,10 @@ row says otherwise.
      - risks the CI aim
      - States are held 10 ns, and the bench simulates 235 ns, 50 ns of it power-up. It
        integrates with the trapezoidal rule and KLU, 2.4 times as fast as Gear with
-       Sparse in an 80 ns trial at tt, with gains 0.02 to 0.03 dB higher
+       Sparse in an 80 ns trial at tt, with gains 0.02 to 0.03 dB higher. The whole CI
+       run still takes about an hour: its runs add up to about 400 CPU minutes, and eight
+       runs at once went as fast as one alone in a trial (design failures, "CI run time
+       over 30 minutes"), so the aim of 30 minutes is not met
      - run times in the README
    * - R10
      - The level shifters are too slow at ss_cold

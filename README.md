@@ -52,7 +52,9 @@ Figures come from one run of `.ci/run` (`make check`) on a clean clone on 8 core
 empty HOME, of the commit that brought KLU to `imbalance`, `function` and `switching` and the
 trapezoidal rule to `function`. That run ended SIGNOFF FAIL on one time-out (`ripple_tran` at ss_cold). A
 second run of the next commit, with 30 minutes for `ripple_tran`, ended SIGNOFF OPEN with the same figures
-(-53.2 dBc for `ripple_tran` at ss_cold), and its runs at tt took 10 to 20 % longer. `bda_core` and `sw_pair` are extracted from their layouts in
+(-53.2 dBc for `ripple_tran` at ss_cold), and its runs at tt took 10 to 20 % longer. A third run,
+of the commit that brought the trapezoidal rule and KLU to `ripple_tran`, ended SIGNOFF OPEN after
+61 minutes with the same figures; the `ripple_tran` rows and its time come from that run. `bda_core` and `sw_pair` are extracted from their layouts in
 every bench of the whole circuit, and every other block is its schematic, so a row's view is
 "extracted" where the drawn cells are in its bench and "schematic" where they are not. Each
 row gives the worst corner. The time is that of the bench's run at tt inside the parallel
@@ -69,7 +71,7 @@ run, from its deck's start to the end of its script. Rows that are not met stand
 | stability (mu) | above 1 | 1.150 | 1.118, ff_cold | extracted | stability, 60 s | met |
 | mode_switching | at most 2 ns | 2.425 ns | 4.075 ns, ff_cold; 2.275 ns, ss_hot; 2.125 ns, ss_cold | extracted | switching, 30 min | open |
 | supply_ripple | at most -40 dBc | -58.0 dBc | -48.6 dBc, ss_cold | extracted | ripple, 16 s | met |
-| supply_ripple_transient | at most -40 dBc | -55.5 dBc | -55.5 dBc, tt | extracted | ripple_tran, 12 min | met |
+| supply_ripple_transient | at most -40 dBc | -55.6 dBc | -55.6 dBc, tt | extracted | ripple_tran, 9 min | met |
 | power | at most 100 mW | 54.1 mW | 54.1 mW, tt | extracted | function | met |
 | function_typical | at least 6 dB | 7.13 dB | 7.13 dB, tt | extracted | function, 24 min | met |
 | function (state errors) | 0 | 0 | 0 at every corner; smallest enabled gain 5.17 dB at ss_hot, 6.37 dB at ss_cold, 8.92 dB at ff_cold | extracted | function | met |
@@ -81,7 +83,7 @@ run, from its deck's start to the end of its script. Rows that are not met stand
 | tap_balance | at most 15 % | 7.7 % | 11.6 %, ff_cold | extracted | core, 1 s | met |
 | section_current | 2.7 to 5.5 mA | 4.01 mA | 2.97 mA, ss_cold; 4.18 mA, ss_hot | extracted load | bias | met |
 | bias_ready | at most 50 ns | 31.4 ns | 41.5 ns, ss_cold | extracted load | startup, about 1 min | met |
-| supply_ripple_transient_corners | at most -40 dBc | -55.5 dBc | -53.2 dBc, ss_cold | extracted | ripple_tran | met |
+| supply_ripple_transient_corners | at most -40 dBc | -55.6 dBc | -53.2 dBc, ss_cold | extracted | ripple_tran | met |
 | detector_trip (30 samples at tt) | 0 | | 0 in every sample | schematic | detector_trip, 30 x 77 s | met |
 | detector_trip_corners | 0 | 0 | 0 | schematic | detector_trip | met |
 | detector_trip_hot (30 samples at ss_hot) | 0 | | 0 in every sample | schematic | detector_trip | met |
@@ -102,7 +104,8 @@ layout-signoff` in CI:
 The transient benches are budgeted by their simulated length: function 235 ns (its states
 start 50 ns after power-up), switching 406 ns (first change at 60 ns, then every 30 ns),
 ripple_tran 100 ns, startup 200 ns, detector_trip 104 ns, with a 5 ps largest step in the
-RF ones. The second run took 59 minutes, twice the 30 minutes aimed at, and ended SIGNOFF OPEN. In the crowded run `switching` at ff_cold took 38.6 of its 40 minutes, so its time-out is now 60 minutes (after that run). Its runs add
+RF ones. The second run took 59 minutes and the third 61, twice the 30 minutes aimed at, both SIGNOFF OPEN;
+in the third `switching` at ff_cold took 42 minutes. In the crowded run `switching` at ff_cold took 38.6 of its 40 minutes, so its time-out is now 60 minutes (after that run). Its runs add
 up to about 400 CPU minutes: switching 128, function 99, detector_trip 92 (64 runs),
 ripple_tran 45, the rest under 10 each. In a trial eight runs at once went as fast as one alone (eight
 copies of a 30 ns detector_trip trial took 24.6 to 28.8 s each, one alone 29.7 s), so the
