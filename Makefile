@@ -6,7 +6,8 @@ CELLS := bda_core sw_pair cas_driver sw_driver bias detector
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG := signoff/dinsplit.toml
 
-.PHONY: all netlists rtl function crossings check signoff tests clean layout layout-png layout-signoff
+.PHONY: all netlists rtl function crossings check signoff tests clean layout layout-png layout-signoff \
+  model-records datasheet-plots
 
 all: netlists rtl
 
@@ -16,7 +17,8 @@ rtl: build/rtl/dinsplit_ctrl.vvp
 
 # xschem quits with no netlist when HOME has no .xschem, and runs started
 # together can cut a netlist short unless the undo buffer stays in memory.
-build/netlists/%.spice: xschem/%.sch
+# The symbol sets the subcircuit's pin order.
+build/netlists/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(abspath $(@D)) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
@@ -65,6 +67,21 @@ CROSSING_BENCHES := core feed bias startup driver sparam stability ripple detect
 crossings: netlists rtl layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	  --out build/signoff/crossings
+
+# Model records outside CI (doc/records): the model bench's block runs at each
+# corner, then the model's sweeps of input power and frequency in Icarus
+RECORD_CORNERS := tt ss_cold ss_hot ff_cold
+model-records: netlists rtl layout
+	$(MAKE) -j4 $(RECORD_CORNERS:%=record-%)
+
+record-%:
+	bash model/records.sh $*
+
+# Datasheet curves (doc/plots) from the files of a sign-off run and the model records
+RUN ?= build/signoff/dinsplit
+datasheet-plots: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
+	$(VENV)/bin/python doc/plots.py $(RUN)
 
 # Python for the measurement tests, in a folder of its own
 PYTHON ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)

@@ -35,7 +35,8 @@ let bias_qf = v(vdd) - v(xdut.vbce)
 let bias_qi = v(xdut.xbias.gate) - v(xdut.xbias.tail)
 echo "bias Vce (V): reference cascode $&bias_qc, pair $&v(xdut.xbias.cascode), helper follower $&bias_qf, vcas amplifier $&bias_qi, vbdet diode $&v(xdut.vbdet)"
 
-* States 1 to 6. Return loss counts from 3 GHz, the third point on.
+* States 1 to 6, each with its curves for the datasheet. Return loss counts
+* from 3 GHz, the third point on.
 while k < 7
   let x = fav[k]*vl
   alter vfa dc = $&x
@@ -57,6 +58,10 @@ while k < 7
   let cas_c2 = v(xdut.c2) - v(xdut.xcore_a2.xr)
   echo "state $&k Vce (V): forward cascodes a1 $&cas_a1 a2 $&cas_a2, reverse cascodes a1 $&cas_c1 a2 $&cas_c2"
   sp lin 29 2e9 16e9
+  set number = "$&k"
+  set wr_singlescale
+  set wr_vecnames
+  wrdata sparam_state_{$number}.dat db(s_2_1) db(s_1_2) db(s_3_1) db(s_1_3) db(s_2_3) db(s_3_2) db(s_1_1) db(s_2_2) db(s_3_3)
   if fav[k] > 0
     let gain = min(gain, vecmin(db(s_2_1)))
   end

@@ -95,7 +95,7 @@ xdut p1 p2 p3 vdd vddl vss iref fwd_a rev_a fwd_b rev_b sw_a sw_b det_p det_n de
 .tran 5p {stop} 0 5p
 .control
 set num_threads=1
-save v(p1) v(p2) v(p3) v(vss) v(fa_source) v(ra_source) v(fb_source) v(rb_source) v(sa_source) v(sb_source)
+save v(p1) v(p2) v(p3) v(vss) v(vdd) v(vddl) v(fa_source) v(ra_source) v(fb_source) v(rb_source) v(sa_source) v(sb_source)
 run
 
 * A run that stops short prints no figure.
@@ -113,8 +113,10 @@ let fb = v(fb_source) - v(vss)
 let rb = v(rb_source) - v(vss)
 let sa = v(sa_source) - v(vss)
 let sb = v(sb_source) - v(vss)
+let supply = v(vdd) - v(vss)
+let logic_supply = v(vddl) - v(vss)
 set wr_singlescale
 set wr_vecnames
-wrdata switching.dat port_1 port_2 port_3 fa ra fb rb sa sb
+wrdata switching.dat port_1 port_2 port_3 fa ra fb rb sa sb supply logic_supply
 .endc
 .end

@@ -373,3 +373,38 @@ CI run time over 30 minutes
    time step by time step: 5 ps steps of the whole circuit with its 206 npn13G2, and
    shorter runs would drop measured states or shorten the final-amplitude window,
    which was not done.
+
+Detector block run stopped at 0 dBm
+   The model's detector run first stepped the tone up to 0 dBm, and the transient stopped
+   there with "timestep too small" in an idle CE of the bias block's section load. The
+   table now ends at -3 dBm, and the model holds the detector's outputs flat above it.
+
+Detector levels read high on the way down
+   With the levels stepped down from -3 dBm every 4 ns, det_p fell only 24 mV a step,
+   because its follower discharges the tester's 10 pF slowly, and the table came out
+   flat. The levels now rise, 4 ns each, which the follower tracks. The ramp for the
+   trip level comes after them, and gives -23.5 dBm at tt against -21.6 dBm in
+   ``detector_trip``, whose ramp follows other steps. Moving the ramp to the start of
+   the run gave -24.2 dBm, so the two decks' histories before their ramps do not
+   explain the 2 dB between them. It is left open. The self-test's tones lie 8 dB or
+   more away from either figure.
+
+Model 0.44 dB under the transistors at ff_cold
+   The first model run at the four corners gave ``gain_error_db`` of 0.08 at tt,
+   ss_cold and ss_hot, and 0.44 at ff_cold. The worst path is CMB_DUAL, P2 to P1:
+   9.49 dB from the model against 9.94 dB from the whole circuit, where CMB_P2 gives
+   9.61 against 9.78 dB. With vdd, vddl and ground ideal in place of their packages,
+   the whole circuit gives 9.48 dB in CMB_DUAL and every path lies within 0.04 dB of
+   the model. So the difference is the loop through the supply package (the case of
+   finding N5), in which the common line's signal leaves through its feed onto vdd and
+   both reverse paths amplify it back. The model's block runs hold vdd ideal. A model
+   with the three lines on one packaged vdd would need their joint impedance matrix and
+   the sections inside the solve, which was not built, so the row is met with 0.06 dB
+   to spare at ff_cold.
+
+Icarus crashes on an array element as a task's output
+   The model first passed elements of its tables (``table[state][index]``) as the
+   outputs of a task, and vvp stopped with a segmentation fault and no message. Icarus
+   13 also takes no unpacked struct and no array as a task's argument. The model now
+   reads each parameter line into two scalars and copies them, and keeps the line
+   being solved in arrays of the module.

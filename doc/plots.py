@@ -1,0 +1,193 @@
+"""Datasheet curves from the files of a sign-off run and the model records."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+import measure  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
+# sparam's states 1 to 6
+STATE_NAMES = ("DIV_DUAL", "DIV_P2", "DIV_P3", "CMB_DUAL", "CMB_P2", "CMB_P3")
+
+
+def table(path):
+    """Named columns of a whitespace table whose header is its first line not starting with #."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    header = lines[0].split()
+    data = np.array([line.split() for line in lines[1:]], dtype=float)
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def bench_folder(run, bench, corner):
+    matches = sorted(Path(run).glob(f"**/spec/{bench}/{corner}"))
+    if not matches:
+        raise SystemExit(f"plots: no {bench} run at {corner} under {run}")
+    return matches[0]
+
+
+def figure(title):
+    fig, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, alpha=0.3)
+    return fig, axes
+
+
+def save(fig, out, name):
+    fig.tight_layout()
+    fig.savefig(out / name)
+    plt.close(fig)
+    print(f"wrote {out / name}")
+
+
+def gain(run, out):
+    fig, axes = figure("Gain, extracted core (sparam)")
+    for corner in CORNERS:
+        folder = bench_folder(run, "sparam", corner)
+        divider = table(folder / "sparam_state_1.dat")
+        combiner = table(folder / "sparam_state_4.dat")
+        frequency = divider["frequency"] / 1e9
+        axes.plot(frequency, divider["db(s_2_1)"], color=COLOURS[corner], label=f"{corner} P1 to P2, DIV_DUAL")
+        axes.plot(frequency, combiner["db(s_1_2)"], color=COLOURS[corner], linestyle="--",
+                  label=f"{corner} P2 to P1, CMB_DUAL")
+    axes.axhline(4, color="grey", linewidth=0.8)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("gain (dB)")
+    axes.legend(fontsize=6, ncol=2)
+    save(fig, out, "gain.png")
+
+
+def return_loss_and_isolation(run, out):
+    fig, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3.2), dpi=100)
+    for corner in CORNERS:
+        folder = bench_folder(run, "sparam", corner)
+        worst_loss = None
+        worst_isolation = None
+        for state in range(1, 7):
+            curves = table(folder / f"sparam_state_{state}.dat")
+            loss = -np.maximum.reduce([curves["db(s_1_1)"], curves["db(s_2_2)"], curves["db(s_3_3)"]])
+            worst_loss = loss if worst_loss is None else np.minimum(worst_loss, loss)
+            if STATE_NAMES[state - 1].endswith(("P2", "P3")):
+                isolation = -np.maximum(curves["db(s_2_3)"], curves["db(s_3_2)"])
+                worst_isolation = isolation if worst_isolation is None else np.minimum(worst_isolation, isolation)
+        frequency = curves["frequency"] / 1e9
+        left.plot(frequency, worst_loss, color=COLOURS[corner], label=corner)
+        right.plot(frequency, worst_isolation, color=COLOURS[corner], label=corner)
+    left.set_title("Return loss, worst port and state", fontsize=9)
+    right.set_title("P2 to P3 isolation, single-path states", fontsize=9)
+    for axes in (left, right):
+        axes.grid(True, alpha=0.3)
+        axes.set_xlabel("frequency (GHz)")
+        axes.set_ylabel("dB")
+        axes.legend(fontsize=7)
+    left.axhline(8, color="grey", linewidth=0.8)
+    right.axhline(25, color="grey", linewidth=0.8)
+    save(fig, out, "return_loss_isolation.png")
+
+
+def switching(run, out, corner="tt"):
+    folder = bench_folder(run, "switching", corner)
+    names = ["port_2", "fa", "supply"]
+    time, (port, control, supply) = measure.read_wrdata(folder / "switching.dat", names)
+    # the first change, OFF to DIV_DUAL, and 10 ns after it
+    edge = time[np.argmax(control > 0.6)]
+    centres, amplitudes = measure.envelope(time, port, 10e9, edge - 3e-9, edge + 12e-9)
+    fig, axes = figure(f"OFF to DIV_DUAL at {corner} with the supply kick (switching)")
+    axes.plot((centres - edge) * 1e9, 20 * np.log10(np.maximum(amplitudes, 1e-9) / 0.0316), color="black")
+    axes.set_xlabel("time from the control edge (ns)")
+    axes.set_ylabel("P2 tone against -20 dBm in (dB)")
+    twin = axes.twinx()
+    window = (time > edge - 3e-9) & (time < edge + 12e-9)
+    twin.plot((time[window] - edge) * 1e9, supply[window], color="tab:red", linewidth=0.8)
+    twin.set_ylabel("vdd on chip (V)", color="tab:red")
+    save(fig, out, "switching.png")
+
+
+def ripple(run, out, corner="tt"):
+    folder = bench_folder(run, "ripple_tran", corner)
+    time, (port,) = measure.read_wrdata(folder / "ripple_tran.dat", ["v(p2)"])
+    start, stop = time[-1] - 80e-9, time[-1]
+    offsets = np.arange(-200e6, 201e6, 10e6)
+    levels = [abs(measure.tone(time, port, 10e9 + offset, start, stop)) for offset in offsets]
+    carrier = max(levels)
+    fig, axes = figure(f"Spectrum at P2 around 10 GHz, 50 MHz ripple, {corner} (ripple_tran)")
+    axes.stem(offsets / 1e6, 20 * np.log10(np.maximum(levels, 1e-12) / carrier), bottom=-100)
+    axes.axhline(-40, color="grey", linewidth=0.8)
+    axes.set_xlabel("offset from 10 GHz (MHz)")
+    axes.set_ylabel("dBc")
+    save(fig, out, "ripple.png")
+
+
+def detector(records, out):
+    fig, axes = figure("Detector transfer, det_p - det_n (block runs of the model bench)")
+    for corner in CORNERS:
+        rows = [line.split() for line in (records / f"{corner}_detector.data").read_text().splitlines()
+                if line.startswith("detector_level")]
+        level = np.array([float(row[1]) for row in rows])
+        difference = np.array([float(row[2]) - float(row[3]) for row in rows])
+        axes.plot(level, difference * 1e3, marker="o", markersize=3, color=COLOURS[corner], label=corner)
+        trip = [line.split() for line in (records / f"{corner}_detector.data").read_text().splitlines()
+                if line.startswith("detector_trip")][0]
+        axes.axvline(float(trip[2]), color=COLOURS[corner], linewidth=0.6, linestyle=":")
+    axes.set_xlabel("tone at P1 (dBm)")
+    axes.set_ylabel("det_p - det_n (mV)")
+    axes.legend(fontsize=7)
+    save(fig, out, "detector.png")
+
+
+def model_records(records, out):
+    fig, axes = figure("Model: gain against input power at 10 GHz")
+    for corner in CORNERS:
+        power = table(records / f"{corner}_power.data")
+        axes.plot(power["input_dbm"], power["divider_gain_db"], color=COLOURS[corner], label=f"{corner} divider")
+        axes.plot(power["input_dbm"], power["combiner_gain_db"], color=COLOURS[corner], linestyle="--",
+                  label=f"{corner} combiner")
+    axes.set_xlabel("available power of the tone (dBm)")
+    axes.set_ylabel("gain (dB)")
+    axes.legend(fontsize=6, ncol=2)
+    save(fig, out, "model_power.png")
+
+    fig, axes = figure("Model: gain against frequency in every state, tt (dashed ss_hot)")
+    for corner, style in (("tt", "-"), ("ss_hot", "--")):
+        sweep = table(records / f"{corner}_frequency.data")
+        for word, name, column in ((43, "DIV_DUAL", "p2_from_p1_db"), (34, "DIV_P2", "p2_from_p1_db"),
+                                   (9, "DIV_P3", "p3_from_p1_db"), (23, "CMB_DUAL", "p1_from_p2_db"),
+                                   (18, "CMB_P2", "p1_from_p2_db"), (5, "CMB_P3", "p1_from_p3_db")):
+            rows = sweep["word"] == word
+            axes.plot(sweep["frequency_ghz"][rows], sweep[column][rows], linestyle=style,
+                      label=name if corner == "tt" else None)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("gain (dB)")
+    axes.legend(fontsize=6, ncol=3)
+    save(fig, out, "model_frequency.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", type=Path, help="folder of a sign-off run, such as build/signoff/dinsplit")
+    parser.add_argument("--records", type=Path, default=ROOT / "doc" / "records")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
+    arguments = parser.parse_args()
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    gain(arguments.run, arguments.out)
+    return_loss_and_isolation(arguments.run, arguments.out)
+    switching(arguments.run, arguments.out)
+    ripple(arguments.run, arguments.out)
+    detector(arguments.records, arguments.out)
+    model_records(arguments.records, arguments.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

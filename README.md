@@ -32,7 +32,56 @@ whole circuit simulates them extracted (capacitance only), with the estimated re
 the core's emitter and ground metal (0.39 ohm) beside each extracted core at the top level.
 The logic is `rtl/dinsplit_ctrl.sv`, which runs inside the benches through ngspice's d_cosim
 with Icarus. Benches are plain ngspice decks in `benches/`; the transient ones write their
-waveforms and `benches/post/` measures them.
+waveforms and `benches/post/` measures them. Each leaf cell has an xschem symbol beside its
+schematic, and the symbol sets the subcircuit's pin order. `doc/datasheet.rst` is the
+datasheet, with the pins, the states, the figures over the corners and the main curves.
+
+## Model
+
+`model/dinsplit_model.sv` is a real-number model of the whole block. A path is a two-section
+distributed amplifier, so its transfer at one frequency is the sum over its sections of
+(2 / 50 ohm) Zc,k y_k Zp,k. Here Zc,k is the common line's transfer impedance from tap k to
+P1, y_k the section's transadmittance and Zp,k the path line's transfer impedance from tap k
+to its port, including the switch. Each line's open-tap impedance matrix is loaded with the
+sections' tap admittances and the switch's input admittance, and one small solve gives the
+loaded transfer impedances, so the lines' image impedance, cut-off and loss come out of
+the block runs and not out of typed numbers. The detector's outputs come from its own
+transfer table and trip level, and det_hi follows after the detector's measured delay. Large
+drive compresses each section by the Bessel law of an exponential junction, 2 I1(x) / (x I0(x)),
+where x = |y| V_tap / Ic is the CE's own base-emitter swing over VT.
+
+`model/parameters.py` writes the parameter file from block runs at one corner, each a deck
+in `model/blocks/` on the sign-off's header and netlists: the section with its bias block
+and cascode driver (`section`), the switch pair with its driver and port inductor (`switch`),
+the two lines alone (`common_line`, `path_line`) and the detector on a 50 ohm port with the
+bias block's load (`detector`). The command bench `model` (`model/run.sh`) runs them at each
+corner, runs the model in Icarus, runs the whole circuit's S-parameters at 10 GHz in every
+state but OFF (`whole`), and prints `gain_error_db`, the largest |model - transistors| over
+every enabled path of every state (`model/compare.py`). The drawn cells are extracted in
+these runs, as in every bench of the whole circuit.
+
+`make model-records` runs the model bench at the four corners and then the model's sweeps
+(input power from -30 to 0 dBm at 10 GHz, and 2 to 16 GHz in every state), and writes
+`doc/records/`, which is committed with the run that made it.
+
+## Logic and flow
+
+The command bench `logic` (`model/logic.sh`) runs two testbenches in Icarus. `model/ctrl_bench.sv`
+checks `dinsplit_ctrl` around the model at tt: every mode code, registered outputs that never
+glitch, both self-tests, and failing parts that the self-test must catch. It prints
+`failures`. `model/ctrl_reset.sv` holds reset with every input unknown or toggling and
+prints `unknown_outputs`, the output bits found unknown after reset.
+
+The sequencer goes through the stock OpenROAD flow on the sg13g2 cells with `flow/run.sh`,
+which takes it from the RTL to a routed and filled layout at 200 MHz in about a minute on two
+cores. Its constraints (`flow/dinsplit_ctrl.sdc`) leave 1 ns of each clock cycle to the stock
+cells on either side, counted from the registers' mean clock arrival, and carry a 5 % derate
+that both the flow's repair and the final timing see. After the flow we extract the routed
+layout again and time it at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty
+corner, each with only its own Liberty loaded and the wiring capacitance 12 % above or below
+nominal. The command bench `flow` prints `violations` (router markers, antenna violations
+and unrouted nets of the final layout) and the worse corner's `setup_slack_ns` and
+`hold_slack_ns`.
 
 ## States
 
@@ -166,14 +215,18 @@ Two commands do all the set-up on a fresh machine:
     make function     # the whole circuit with its logic at typical
     make check        # netlists, layouts, logic, measurement tests, signoff run, drawn cells
 
-`make check` is what CI runs (`.ci/run` adds the system packages first). The kit
-(ihp-sg13g2 under `$PDK_ROOT`), xschem, ngspice with d_cosim, Icarus Verilog, Magic, KLayout
-and `signoff` come with the machine. `make crossings` runs each block's short bench at the
-corners that cross the specification's ranges, outside CI, and `make layout-png` draws
-the layout pictures.
+`make check` is what CI runs (`.ci/run` adds the system packages first, and prints the run
+time of every bench run afterwards with `tools/run_time.py`). The kit (ihp-sg13g2 under
+`$PDK_ROOT`), xschem, ngspice with d_cosim, Icarus Verilog, Magic, KLayout, the OpenROAD
+flow and `signoff` come with the machine. Outside CI, `make crossings` runs each block's
+short bench at the corners that cross the specification's ranges, `make model-records`
+writes the model's records, `make datasheet-plots RUN=build/signoff/dinsplit` draws the
+datasheet's curves from a sign-off run (it installs matplotlib into the tests' Python), and
+`make layout-png` draws the layout pictures.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet.
 - `doc/design_review.rst`: the review findings and the run that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/corners.rst`: the blocks at the corners that cross the specification's ranges.
