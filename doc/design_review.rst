@@ -81,11 +81,12 @@ row says otherwise.
      - risks the CI aim
      - States are held 10 ns, and the bench simulates 235 ns, 50 ns of it power-up. It
        integrates with the trapezoidal rule and KLU, 2.4 times as fast as Gear with
-       Sparse in an 80 ns trial at tt, with gains 0.02 to 0.03 dB higher. The whole CI
-       run still takes about an hour: its runs add up to about 400 CPU minutes, and eight
-       runs at once went as fast as one alone in a trial (design failures, "CI run time
-       over 30 minutes"), so the aim of 30 minutes is not met
-     - run times in the README
+       Sparse in an 80 ns trial at tt, with gains 0.02 to 0.03 dB higher. The clean-clone
+       run of commit 4b7cb84 took 26.5 minutes on 8 cores, its bench runs summing to 197
+       CPU minutes; earlier runs of nearly the same benches took about an hour on another
+       machine of the same kind (design failures, "CI run time over 30 minutes"). On 2
+       cores it would take about 100 minutes, so the aim of 30 minutes holds only on 8
+     - the summed run time that CI prints, and the README
    * - R10
      - The level shifters are too slow at ss_cold
      - risks switching
@@ -243,3 +244,58 @@ because the sign-off header brings the models and the stock cells. ``function`` 
 back (``function.timing``, the control waveforms). The RTL comment now names Icarus.
 ``detector`` and ``detector_trip`` take their bias from the bias block. The duplicated
 loop-gain extraction in ``bias.sp`` was left as it is.
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed with the ``switching`` deck cut to its first changes and the
+section run alone. The findings N1 to N6 all bear on ``mode_switching`` and on the run time,
+and the switching redesign takes them up. Until then each stands as follows, with the run
+that shows it today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The driver takes most of the 2 ns (cascode base at 90 % after 1.37 ns at tt and
+       2.01 ns at ss_hot)
+     - blocks switching
+     - open, rows ``driver_base_delay`` and ``driver_switch_delay`` in
+       ``signoff/pending``
+     - ``driver`` at every corner, ``switching``
+   * - N2
+     - The idle direction's CE sits saturated and overshoots when it turns on (collector
+       current to 10.7 mA against 4.0 mA)
+     - blocks switching
+     - open
+     - ``switching``
+   * - N3
+     - The shared vbce dips 10 to 15 mV for about 3 ns after every edge
+     - blocks switching
+     - open
+     - ``switching``
+   * - N4
+     - vcas sags 85 to 110 mV at every base change and recovers in 20 ns
+     - risks switching and the run time
+     - open
+     - ``driver``, ``switching``
+   * - N5
+     - One path forward and the other reverse closes a loop through the supply package
+       (mu -18.8 at 1 GHz at ff_cold for that word, which no mode uses)
+     - risks switching
+     - open. The same loop, with both paths reverse, lifts CMB_DUAL by 0.45 dB at ff_cold,
+       and it is the model's largest error (0.44 dB), because the model's blocks hold vdd
+       ideal (design failures, "Model 0.44 dB under the transistors at ff_cold")
+     - ``model`` at ff_cold
+   * - N6
+     - The sign-off's runs add up to several CPU hours, over CI's 120 minutes on 2 cores
+     - risks the CI limit
+     - open. The model, logic and flow benches and the two new faults were kept short,
+       and CI prints the summed run time of every bench run (``tools/run_time.py``)
+     - the summed run time in CI's log and the README

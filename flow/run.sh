@@ -26,12 +26,13 @@ fail() {
 # Flow
 # Yosys's abc can hang where TMPDIR is long and TERM is unset, so TMPDIR is /tmp.
 # Under the project's make -j the flow's own make would inherit the job server and
-# start its stages out of order, so the parent make's flags are dropped.
+# start its stages out of order, so the parent make's flags are dropped. The flow
+# gets one thread, as every other run of the sign-off, which runs them side by side.
 rm -rf "$work"/{logs,objects,reports,results} "$figures"
 mkdir -p "$figures"
 (
     cd "$work"
-    export WORK_HOME=$work NUM_CORES=$(nproc) OR_SEED=1 TMPDIR=/tmp
+    export WORK_HOME=$work NUM_CORES=1 OR_SEED=1 TMPDIR=/tmp
     unset MAKEFLAGS MFLAGS MAKELEVEL
     make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" finish
 ) >"$work/flow.log" 2>&1 || fail "the flow stopped; see $work/flow.log"

@@ -73,8 +73,8 @@ glitch, both self-tests, and failing parts that the self-test must catch. It pri
 prints `unknown_outputs`, the output bits found unknown after reset.
 
 The sequencer goes through the stock OpenROAD flow on the sg13g2 cells with `flow/run.sh`,
-which takes it from the RTL to a routed and filled layout at 200 MHz in about a minute on two
-cores. Its constraints (`flow/dinsplit_ctrl.sdc`) leave 1 ns of each clock cycle to the stock
+which takes it from the RTL to a routed and filled layout at 200 MHz in about a minute on one
+core. Its constraints (`flow/dinsplit_ctrl.sdc`) leave 1 ns of each clock cycle to the stock
 cells on either side, counted from the registers' mean clock arrival, and carry a 5 % derate
 that both the flow's repair and the final timing see. After the flow we extract the routed
 layout again and time it at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty
@@ -97,50 +97,53 @@ and unrouted nets of the final layout) and the worse corner's `setup_slack_ns` a
 
 ## Results
 
-Figures come from one run of `.ci/run` (`make check`) on a clean clone on 8 cores, with an
-empty HOME, of the commit that brought KLU to `imbalance`, `function` and `switching` and the
-trapezoidal rule to `function`. That run ended SIGNOFF FAIL on one time-out (`ripple_tran` at ss_cold). A
-second run of the next commit, with 30 minutes for `ripple_tran`, ended SIGNOFF OPEN with the same figures
-(-53.2 dBc for `ripple_tran` at ss_cold), and its runs at tt took 10 to 20 % longer. A third run,
-of the commit that brought the trapezoidal rule and KLU to `ripple_tran`, ended SIGNOFF OPEN after
-61 minutes with the same figures; the `ripple_tran` rows and its time come from that run. `bda_core` and `sw_pair` are extracted from their layouts in
-every bench of the whole circuit, and every other block is its schematic, so a row's view is
-"extracted" where the drawn cells are in its bench and "schematic" where they are not. Each
-row gives the worst corner. The time is that of the bench's run at tt inside the parallel
-run, from its deck's start to the end of its script. Rows that are not met stand in
+Figures come from one run of `.ci/run` (`make check`) on a clean clone of commit 4b7cb84, on
+8 cores with an empty HOME. It ended SIGNOFF OPEN after 26.5 minutes, with 29 of the 32
+items of the whole circuit passing and the three that fail on the pending list, and both
+drawn cells SIGNOFF PASS. `bda_core` and `sw_pair` are extracted from their layouts in every
+bench of the whole circuit and of the section, and every other block is its schematic, so
+a row's view is "extracted" where the drawn cells are in its bench and "schematic" where
+they are not. Each row gives the worst corner. The time is that of the bench's run at tt
+inside the parallel run, from its first file to its last. The curves and the table of
+every figure over the corners are in `doc/datasheet.rst`. Rows that are not met stand in
 `signoff/pending` with their reason.
 
 | row | limit | tt | worst, where | view | bench, time at tt | status |
 |---|---|---|---|---|---|---|
-| gain_typical | at least 6 dB | 6.87 dB | 6.87 dB, tt | extracted | sparam, 55 s | met |
+| gain_typical | at least 6 dB | 6.87 dB | 6.87 dB, tt | extracted | sparam, 31 s | met |
 | gain | at least 4 dB | 6.87 dB | 4.56 dB, ss_hot | extracted | sparam | met |
-| imbalance_amplitude | at most 0.5 dB | | 0.27 dB, tt, worst of 30 samples | extracted | imbalance, 30 x 17 s | met |
+| imbalance_amplitude | at most 0.5 dB | | 0.27 dB, tt, worst of 30 samples | extracted | imbalance, 30 x 4 to 9 s | met |
 | imbalance_phase | at most 4 deg | | 1.08 deg, tt, worst of 30 samples | extracted | imbalance | met |
 | isolation | at least 25 dB | 54.6 dB | 46.4 dB, ff_cold | extracted | sparam | met |
-| stability (mu) | above 1 | 1.150 | 1.118, ff_cold | extracted | stability, 60 s | met |
-| mode_switching | at most 2 ns | 2.425 ns | 4.075 ns, ff_cold; 2.275 ns, ss_hot; 2.125 ns, ss_cold | extracted | switching, 30 min | open |
-| supply_ripple | at most -40 dBc | -58.0 dBc | -48.6 dBc, ss_cold | extracted | ripple, 16 s | met |
-| supply_ripple_transient | at most -40 dBc | -55.6 dBc | -55.6 dBc, tt | extracted | ripple_tran, 9 min | met |
+| stability (mu) | above 1 | 1.150 | 1.118, ff_cold | extracted | stability, 39 s | met |
+| mode_switching | at most 2 ns | 2.425 ns | 4.075 ns, ff_cold; 2.275 ns, ss_hot; 2.125 ns, ss_cold | extracted | switching, 15 min | open |
+| supply_ripple | at most -40 dBc | -58.0 dBc | -48.6 dBc, ss_cold | extracted | ripple, 14 s | met |
+| supply_ripple_transient | at most -40 dBc | -55.6 dBc | -55.6 dBc, tt | extracted | ripple_tran, 3.5 min | met |
 | power | at most 100 mW | 54.1 mW | 54.1 mW, tt | extracted | function | met |
-| function_typical | at least 6 dB | 7.13 dB | 7.13 dB, tt | extracted | function, 24 min | met |
-| function (state errors) | 0 | 0 | 0 at every corner; smallest enabled gain 5.17 dB at ss_hot, 6.37 dB at ss_cold, 8.92 dB at ff_cold | extracted | function | met |
-| bias_stability | at least 45 deg | 53.7 deg | 53.7 deg, tt | schematic | bias, 5 s | met |
+| function_typical | at least 6 dB | 7.13 dB | 7.13 dB, tt | extracted | function, 12 min | met |
+| function (state errors) | 0 | 0 | 0 at every corner | extracted | function | met |
+| bias_stability | at least 45 deg | 53.7 deg | 53.7 deg, tt | schematic | bias, 2 s | met |
+| model_agreement | at most 0.5 dB | 0.084 dB | 0.443 dB, ff_cold; 0.088 dB, ss_hot; 0.079 dB, ss_cold | model against extracted | model, 61 s | met |
+| logic_bench | 0 | 0 | | RTL with the model | logic, 48 s | met |
+| logic_reset | 0 | 0 | | RTL | logic | met |
+| flow_violations | 0 | 0 | | routed sequencer | flow, 80 s | met |
+| flow_setup_slack | at least 0 ns | | 2.264 ns, slow Liberty corner | routed sequencer | flow | met |
+| flow_hold_slack | at least 0 ns | | 0.114 ns, fast Liberty corner | routed sequencer | flow | met |
 | return_loss (stretch) | at least 8 dB | 15.9 dB | 14.3 dB, ss_hot | extracted | sparam | met |
-| detector_slope (stretch) | at least 10 mV/dB | 30.9 mV/dB | 17.6 mV/dB, ss_hot | schematic | detector, 2.3 min | met |
+| detector_slope (stretch) | at least 10 mV/dB | 30.9 mV/dB | 17.6 mV/dB, ss_hot | schematic | detector, 59 s | met |
 | feed_impedance | at least 100 ohm | 124 ohm | 121 ohm, ff_cold | schematic | feed, under 1 s | met |
 | feed_drop | at most 0.3 V | 0.25 V | 0.25 V, ss_hot | schematic | feed | met |
 | tap_balance | at most 15 % | 7.7 % | 11.6 %, ff_cold | extracted | core, 1 s | met |
 | section_current | 2.7 to 5.5 mA | 4.01 mA | 2.97 mA, ss_cold; 4.18 mA, ss_hot | extracted load | bias | met |
-| bias_ready | at most 50 ns | 31.4 ns | 41.5 ns, ss_cold | extracted load | startup, about 1 min | met |
+| bias_ready | at most 50 ns | 31.4 ns | 41.5 ns, ss_cold | extracted load | startup, 37 s | met |
 | supply_ripple_transient_corners | at most -40 dBc | -55.6 dBc | -53.2 dBc, ss_cold | extracted | ripple_tran | met |
-| detector_trip (30 samples at tt) | 0 | | 0 in every sample | schematic | detector_trip, 30 x 77 s | met |
+| detector_trip (30 samples at tt) | 0 | | 0 in every sample | schematic | detector_trip, 30 x 30 to 50 s | met |
 | detector_trip_corners | 0 | 0 | 0 | schematic | detector_trip | met |
 | detector_trip_hot (30 samples at ss_hot) | 0 | | 0 in every sample | schematic | detector_trip | met |
 | detector_trip_level | -25 to -17 dBm | -21.6 dBm | -19.5 dBm, ss_hot; -23.9 dBm, ff_cold | schematic | detector_trip | met |
 | detector_vce | at most 1.6 V | 1.41 V | 1.58 V, ff_cold | schematic | detector_trip | met |
-| driver_base_delay | at most 0.9 ns | 1.37 ns | 2.01 ns, ss_hot | extracted load | driver, about 1 min | open |
+| driver_base_delay | at most 0.9 ns | 1.37 ns | 2.01 ns, ss_hot | extracted load | driver, 50 s | open |
 | driver_switch_delay | at most 0.4 ns | 1.17 ns | 1.67 ns, ss_hot | extracted load | driver | open |
-| model_agreement, logic_bench, logic_reset, flow_* | | | | | not built yet | open |
 
 The drawn cells have configurations of their own (kind analog), run by `make
 layout-signoff` in CI:
@@ -150,18 +153,36 @@ layout-signoff` in CI:
 | `signoff/bda_core.toml` | DRC clean, LVS match, 186.6 fF of wiring | section_gm, at least 45 mS | 48.3 mS, ss_hot |
 | `signoff/sw_pair.toml` | DRC clean, LVS match, 65.8 fF of wiring, planted layout fault caught | switch_loss, at most 3.0 dB | 2.83 dB, ss_hot |
 
+## Planted faults
+
+Each fault is a patch in `signoff/faults/` that the sign-off applies to a copy of the project,
+and each was caught in the run above.
+
+| fault | slip | caught by |
+|---|---|---|
+| `fault_circuit` | the bias reference pair left with one npn13G2 instead of two | `section_current` |
+| `fault_circuit_model` | the series-gate pull-up of `sw_driver` on vddl instead of vdd, so the switch's gate only reaches the logic rail; the model's switch transfer falls from 0.744 to 0.463 at ss_hot, and its gain from 5.75 to 3.33 dB | `gain` (1.83 dB at ss_hot) |
+| `fault_logic` | the pattern expected with the tone at P3 has the CMB_P2 bit left set | `logic_bench` |
+| layout (`sw_pair`) | the via from the shunt load to the shunt switch left out of the layout script | LVS of `sw_pair` |
+
+## Run time
+
 The transient benches are budgeted by their simulated length: function 235 ns (its states
 start 50 ns after power-up), switching 406 ns (first change at 60 ns, then every 30 ns),
-ripple_tran 100 ns, startup 200 ns, detector_trip 104 ns, with a 5 ps largest step in the
-RF ones. The second run took 59 minutes and the third 61, twice the 30 minutes aimed at, both SIGNOFF OPEN;
-in the third `switching` at ff_cold took 42 minutes. In the crowded run `switching` at ff_cold took 38.6 of its 40 minutes, so its time-out is now 60 minutes (after that run). Its runs add
-up to about 400 CPU minutes: switching 128, function 99, detector_trip 92 (64 runs),
-ripple_tran 45, the rest under 10 each. In a trial eight runs at once went as fast as one alone (eight
-copies of a 30 ns detector_trip trial took 24.6 to 28.8 s each, one alone 29.7 s), so the
-whole run cannot end before about 400 / 8 = 50 minutes, and 30 minutes needs the CPU time
-nearly halved. `function` and `ripple_tran` integrate with the trapezoidal rule and KLU
-(2.4 and 1.4 times as fast as before), and `imbalance` and `switching` use
-KLU; the design failures keep what was tried.
+ripple_tran 100 ns, startup 200 ns, detector_trip 104 ns, the model's detector block 114 ns,
+with a 5 ps largest step in the RF ones. `.ci/run` ends by printing the run time of every
+bench run, summed by bench (`tools/run_time.py`). Each run is one thread, so its time from
+its first file to its last is about its CPU time, and the sum came to 197.4 minutes against
+the 196.7 CPU minutes that `time` gave for the whole of `.ci/run`. By bench: switching 62.7,
+function 49.3, detector_trip 39.4, ripple_tran 13.9, model 5.3, imbalance 4.6, sparam 4.3
+(1.6 of it the new fault), detector 4.3, driver 3.5, stability 3.3, startup 2.9, logic 1.5
+(0.7 of it the logic fault), flow 1.3, the rest under 1 each.
+
+The model, logic and flow benches and their two faults add 9.7 of the 197.4 minutes. In a
+run of commit 03a517c made right after on the same machine, side by side, the same benches
+without them summed to BASELINE minutes, so they add RATIO %, against the tenth allowed. On
+a machine with 2 cores the whole run would take about 100 minutes, inside CI's 120 but over
+the aim of 30.
 
 ## Layout
 
@@ -195,8 +216,10 @@ these, and each is expected:
   bench, up to 1.64 V). Their bases are held low through the driver's NMOS and 100 ohm,
   which is the BVcer case. The model's vce_max stands for BVceo, the open-base case, and
   the base-collector junction stays far under its 5.1 V limit.
-- The detector benches load the bias block with four bench-only sections whose off
-  reverse cascodes warn for the same reason (2.4 to 2.5 V).
+- The detector benches, and the model's detector block run, load the bias block with four
+  bench-only sections whose off reverse cascodes warn for the same reason (2.4 to 2.5 V).
+  The model's section block and whole-circuit runs warn on the off cascodes as the
+  benches of the whole circuit do.
 - During power-up, before the bias reaches them, the detector's QK and QOP (up to 2.05 V)
   and the bias block's QI1 (1.62 V) in `function` and `switching`, and the sections' off
   cascodes in `startup`, pass 1.6 V while they carry almost no current. Once the bias is
