@@ -178,11 +178,12 @@ function 49.3, detector_trip 39.4, ripple_tran 13.9, model 5.3, imbalance 4.6, s
 (1.6 of it the new fault), detector 4.3, driver 3.5, stability 3.3, startup 2.9, logic 1.5
 (0.7 of it the logic fault), flow 1.3, the rest under 1 each.
 
-The model, logic and flow benches and their two faults add 9.7 of the 197.4 minutes. In a
-run of commit 03a517c made right after on the same machine, side by side, the same benches
-without them summed to BASELINE minutes, so they add RATIO %, against the tenth allowed. On
-a machine with 2 cores the whole run would take about 100 minutes, inside CI's 120 but over
-the aim of 30.
+The model, logic and flow benches and their two faults add 9.7 of the 197.4 minutes, 5.2 %
+of the other 187.7. A run of commit 03a517c on the same machine, made after that one and not
+at the same time, summed to 164.0 minutes (21.7 minutes of wall time), so the benches that
+both commits share ran 14 % slower in the first run. That difference is not the new benches'
+own time, and it is measured again with the two commits side by side. On a machine with 2
+cores the whole run would take about 100 minutes, inside CI's 120 but over the aim of 30.
 
 ## Layout
 
