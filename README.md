@@ -62,7 +62,10 @@ these runs, as in every bench of the whole circuit.
 
 `make model-records` runs the model bench at the four corners and then the model's sweeps
 (input power from -30 to 0 dBm at 10 GHz, and 2 to 16 GHz in every state), and writes
-`doc/records/`, which is committed with the run that made it.
+`doc/records/`. The committed records were made on the tree that became commit 33c1919, and
+their parameter files are identical, corner by corner, to those of the clean-clone run in the
+results below. Each file holds the model bench's agreement at its corner from the same run
+(0.08 to 0.44 dB, every corner met).
 
 ## Logic and flow
 
@@ -100,7 +103,7 @@ and unrouted nets of the final layout) and the worse corner's `setup_slack_ns` a
 Figures come from one run of `.ci/run` (`make check`) on a clean clone of commit 4b7cb84, on
 8 cores with an empty HOME. It ended SIGNOFF OPEN after 26.5 minutes, with 29 of the 32
 items of the whole circuit passing and the three that fail on the pending list, and both
-drawn cells SIGNOFF PASS. `bda_core` and `sw_pair` are extracted from their layouts in every
+drawn cells SIGNOFF PASS. The run of 5c0e288 below (Run time) gave every figure the same. `bda_core` and `sw_pair` are extracted from their layouts in every
 bench of the whole circuit and of the section, and every other block is its schematic, so
 a row's view is "extracted" where the drawn cells are in its bench and "schematic" where
 they are not. Each row gives the worst corner. The time is that of the bench's run at tt
@@ -179,11 +182,15 @@ function 49.3, detector_trip 39.4, ripple_tran 13.9, model 5.3, imbalance 4.6, s
 (0.7 of it the logic fault), flow 1.3, the rest under 1 each.
 
 The model, logic and flow benches and their two faults add 9.7 of the 197.4 minutes, 5.2 %
-of the other 187.7. A run of commit 03a517c on the same machine, made after that one and not
-at the same time, summed to 164.0 minutes (21.7 minutes of wall time), so the benches that
-both commits share ran 14 % slower in the first run. That difference is not the new benches'
-own time, and it is measured again with the two commits side by side. On a machine with 2
-cores the whole run would take about 100 minutes, inside CI's 120 but over the aim of 30.
+of the other 187.7. A run of commit 03a517c made after that one, not at the same time,
+summed to 164.0 minutes, so the benches that both commits share ran 14 % slower in the
+first run, which is the machine's pace and not the new benches. Side by side, the two
+commits were then run together on this machine (`.ci/run` on clean clones of 5c0e288 and
+03a517c, both green, 52 and 50 minutes of wall time with 16 runs on 8 cores). CPU time from
+`time`: 205.8 minutes against 195.5, so the new benches add 5.3 %, within the tenth allowed.
+Summed bench run time, which doubles when two runs share a core: 402.6 against 391.2 minutes
+(2.9 %), with switching 130.3 against 130.5 and function 103.3 against 101.0. On a machine with
+2 cores the whole run would take about 100 minutes, inside CI's 120 but over the aim of 30.
 
 ## Layout
 
