@@ -197,8 +197,10 @@ tester puts a -20 dBm tone at P2, or at P3 with ``src_p3`` high. P1 then sees ab
 in the combiner states of that port's path and far less in the others, so the expected
 pattern is high in CMB_DUAL and CMB_P2 only (``7'b0110000``), or in CMB_DUAL and CMB_P3 with
 the tone at P3 (``7'b1010000``). ``done`` rises after the last state, with ``pass`` high when
-the pattern matched. A part with a path 16 dB low, or with a path stuck on, fails (``logic``
-bench, with the model as the part). det_hi trips between -25 and -17 dBm at P1 over the
+the pattern matched. A part with a path 16 dB low fails the self-test through that path, and
+a part with a path stuck on fails the self-test through the other path, where every state
+reads high (``logic`` bench, with the model as the part). A path only 10 dB low still passes
+at tt, because P1 then sits at -22.5 dBm, above the model's trip level of -23.5 dBm. det_hi trips between -25 and -17 dBm at P1 over the
 corners (row ``detector_trip_level``), and the window between a good state (-16 dBm or more)
 and a bad one (-26 dBm or less) holds over 30 mismatch samples at tt and at ss_hot.
 
