@@ -23,6 +23,7 @@ xdut p1 p2 p3 vdd vddl 0 iref fwd_a rev_a fwd_b rev_b sw_a sw_b det_p det_n det_
 .control
 set num_threads=1
 let mu = 1000
+let mu_mixed = 1000
 let k = 0
 let vl = @vddl[dc]
 
@@ -63,10 +64,32 @@ while pass < 2
     echo "pass $&pass state $&k: mu 1-2 $&mu12 1-3 $&mu13 2-3 $&mu23"
     let k = k + 1
   end
+
+  * Words that no state uses: one path forward, the other reverse, both switches open.
+  * Their mu is printed beside the states' and judged by no row.
+  foreach word 1 2
+    let x = ($word - 1)*vl
+    alter vfa dc = $&x
+    alter vrb dc = $&x
+    let x = (2 - $word)*vl
+    alter vra dc = $&x
+    alter vfb dc = $&x
+    alter vsa dc = 0
+    alter vsb dc = 0
+    sp dec 40 0.1e9 40e9
+    let d = s_1_1*s_2_2 - s_1_2*s_2_1
+    let mu12 = vecmin((1 - mag(s_1_1)^2)/(mag(s_2_2 - d*conj(s_1_1)) + mag(s_1_2*s_2_1)))
+    let d = s_1_1*s_3_3 - s_1_3*s_3_1
+    let mu13 = vecmin((1 - mag(s_1_1)^2)/(mag(s_3_3 - d*conj(s_1_1)) + mag(s_1_3*s_3_1)))
+    let d = s_2_2*s_3_3 - s_2_3*s_3_2
+    let mu23 = vecmin((1 - mag(s_2_2)^2)/(mag(s_3_3 - d*conj(s_2_2)) + mag(s_2_3*s_3_2)))
+    let mu_mixed = min(mu_mixed, min(mu12, min(mu13, mu23)))
+    echo "pass $&pass mixed word $word: mu 1-2 $&mu12 1-3 $&mu13 2-3 $&mu23"
+  end
   let pass = pass + 1
 end
 
 let mu_min = mu
-print mu_min
+print mu_min mu_mixed
 .endc
 .end

@@ -147,3 +147,35 @@ def test_bench_scripts_load():
     import ripple_tran
     import switching
     assert switching.STATES and ripple_tran.STOP > ripple_tran.START
+
+
+def baseband_pulse(time, start, height=0.05, edge=0.1e-9, length=1e-9):
+    """A trapezoid of the kick's shape, with edges of edge seconds."""
+    rise = np.clip((time - start) / edge, 0, 1)
+    fall = np.clip((time - start - length) / edge, 0, 1)
+    return height * (rise - fall)
+
+
+def test_baseband_pulse_does_not_move_the_tone():
+    time = sampled(40e-9)
+    value = 0.05 * np.sin(2 * math.pi * CARRIER * time) + baseband_pulse(time, 10e-9)
+    centres, amplitudes = measure.envelope(time, value, CARRIER, 5e-9, 20e-9)
+    error = 20 * np.log10(amplitudes / 0.05)
+    assert np.max(np.abs(error)) < 0.3
+    assert measure.settle_time(time, value, CARRIER, 9e-9, 35e-9) == 0.0
+
+
+def test_envelope_follows_a_halving_within_a_window():
+    time = sampled(40e-9)
+    amplitude = np.where(time < 10e-9, 0.2, 0.1)
+    value = amplitude * np.sin(2 * math.pi * CARRIER * time) + 0.7
+    centres, amplitudes = measure.envelope(time, value, CARRIER, 5e-9, 20e-9)
+    assert amplitudes[0] == pytest.approx(0.2, rel=0.01)
+    assert amplitudes[-1] == pytest.approx(0.1, rel=0.01)
+    assert centres[np.argmin(np.abs(amplitudes - 0.15))] == pytest.approx(10e-9, abs=0.1e-9)
+
+
+def test_envelope_window_outside_run_fails():
+    time = sampled(10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.envelope(time, np.sin(time), CARRIER, 1e-9, 10e-9)

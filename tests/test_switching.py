@@ -11,10 +11,17 @@ STEP = 2.5e-12
 WORDS = {state: word for word, state in switching.STATES.items()}
 
 
-def write_run(path, changes, stop, delays, vddl=1.2):
-    """A wrdata file of the bench: each change at its time, each output stepping to its final
-    amplitude after its own delay."""
+HOLD = 30e-9
+
+
+def write_run(path, changes, stop, delays, vddl=1.2, dips=(), hold=HOLD):
+    """A wrdata file of the bench and its timing file: each change at its time, each output
+    stepping to its final amplitude after its own delay, and the CE bias at 0.85 V with a
+    dip of (volts, start, length) after each change that has one."""
     time = np.arange(0, stop, STEP)
+    bias = np.full(len(time), 0.85)
+    for depth, start, length in dips:
+        bias[(time >= start) & (time < start + length)] -= depth
     controls = np.zeros((6, len(time)))
     amplitude = {port: np.zeros(len(time)) for port in switching.PORTS}
     state = "OFF"
@@ -30,9 +37,10 @@ def write_run(path, changes, stop, delays, vddl=1.2):
             amplitude[port][time >= edge] = 0.0
         state = after
     carrier = np.sin(2 * math.pi * CARRIER * time)
-    columns = [time] + [amplitude[port] * carrier for port in switching.PORTS] + list(controls)
-    names = ["time"] + switching.PORTS + switching.CONTROLS
+    columns = [time] + [amplitude[port] * carrier for port in switching.PORTS] + list(controls) + [bias]
+    names = ["time"] + switching.PORTS + switching.CONTROLS + ["bias"]
     np.savetxt(path, np.array(columns).T, fmt="%.6e", header=" ".join(names), comments="")
+    (path.parent / "switching.timing").write_text(f"hold = {hold:g}\n")
 
 
 SEQUENCE = [(10e-9, "DIV_DUAL"), (45e-9, "CMB_P2"), (80e-9, "DIV_P3")]
@@ -49,8 +57,12 @@ def figures(capsys):
     return settle, worst[0], lines
 
 
-def run(tmp_path, capsys, delays, corner="tt", sequence=SEQUENCE, stop=115e-9):
-    write_run(tmp_path / "switching.dat", sequence, stop, delays)
+def bias_figure(lines):
+    return [float(line.split("=")[1]) for line in lines if line.startswith("bias_excursion_mv =")][0]
+
+
+def run(tmp_path, capsys, delays, corner="tt", sequence=SEQUENCE, stop=115e-9, dips=(), hold=HOLD):
+    write_run(tmp_path / "switching.dat", sequence, stop, delays, dips=dips, hold=hold)
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("SIGNOFF_CORNER", corner)
         switching.main(tmp_path)
@@ -142,5 +154,57 @@ def test_missing_control_column_fails(tmp_path):
 def test_garbled_line_fails(tmp_path):
     names = "time port_1 port_2 port_3 fa ra fb rb sa sb\n"
     (tmp_path / "switching.dat").write_text(names + "0 0 0 0 0 0 0 0 0 0\n1e-9 0 0 x 0 0 0 0 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        switching.main(tmp_path)
+
+
+def test_bias_dip_after_half_a_nanosecond_is_the_figure(tmp_path, capsys):
+    _, _, lines = run(tmp_path, capsys, DELAYS, dips=[(0.006, 46e-9, 2e-9)])
+    assert bias_figure(lines) == pytest.approx(6.0, abs=0.05)
+    assert "worst bias: DIV_DUAL to CMB_P2" in lines
+
+
+def test_bias_dip_inside_the_first_half_nanosecond_is_not_judged(tmp_path, capsys):
+    _, _, lines = run(tmp_path, capsys, DELAYS, dips=[(0.010, 45.05e-9, 0.3e-9)])
+    assert bias_figure(lines) == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [(0.003, 0.008), (0.008, 0.003)])
+def test_bias_worst_in_both_orders(tmp_path, capsys, order):
+    dips = [(order[0], 12e-9, 1e-9), (order[1], 82e-9, 1e-9)]
+    _, _, lines = run(tmp_path, capsys, DELAYS, dips=dips)
+    assert bias_figure(lines) == pytest.approx(8.0, abs=0.05)
+
+
+def test_bias_rise_counts_as_much_as_a_dip(tmp_path, capsys):
+    _, _, lines = run(tmp_path, capsys, DELAYS, dips=[(-0.005, 83e-9, 1e-9)])
+    assert bias_figure(lines) == pytest.approx(5.0, abs=0.05)
+
+
+def test_shorter_hold_from_the_timing_file(tmp_path, capsys):
+    sequence = [(10e-9, "DIV_DUAL"), (22e-9, "CMB_P2"), (34e-9, "DIV_P3")]
+    settle, worst, _ = run(tmp_path, capsys, DELAYS, sequence=sequence, stop=47e-9, hold=12e-9)
+    assert settle["CMB_P2 to DIV_P3 at port_3"] == pytest.approx(0.5, abs=0.1)
+    assert worst == pytest.approx(1.6, abs=0.1)
+
+
+def test_missing_timing_file_fails(tmp_path, capsys):
+    write_run(tmp_path / "switching.dat", SEQUENCE, 115e-9, DELAYS)
+    (tmp_path / "switching.timing").unlink()
+    with pytest.raises(measure.MeasureError):
+        switching.main(tmp_path)
+
+
+def test_garbled_timing_file_fails(tmp_path, capsys):
+    write_run(tmp_path / "switching.dat", SEQUENCE, 115e-9, DELAYS)
+    (tmp_path / "switching.timing").write_text("hold = thirty\n")
+    with pytest.raises(measure.MeasureError):
+        switching.main(tmp_path)
+
+
+def test_missing_bias_column_fails(tmp_path):
+    names = "time port_1 port_2 port_3 fa ra fb rb sa sb\n"
+    (tmp_path / "switching.dat").write_text(names + "0 0 0 0 0 0 0 0 0 0\n1e-9 0 0 0 0 0 0 0 0 0\n")
+    (tmp_path / "switching.timing").write_text("hold = 3e-08\n")
     with pytest.raises(measure.MeasureError):
         switching.main(tmp_path)

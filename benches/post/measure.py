@@ -76,26 +76,39 @@ def tone(time, value, frequency, start, stop, points_per_period=40):
 def envelope(time, value, frequency, start, stop, periods=3, hop=None):
     """Amplitude of the tone in Hann windows of a few periods: window centres and amplitudes.
 
-    The Hann weighting keeps a slow baseband step on the port (the line's DC level moving
-    when its current changes) out of the tone's amplitude.
+    A one-period moving mean is taken off first. The tone has none, but a baseband pulse on
+    the port (the line's DC level moving when its current changes or the supply is kicked)
+    does, and a few-period window alone lets a pulse with nanosecond edges into the tone's bin.
     """
-    span = periods / frequency
-    hop = hop or 0.5 / frequency
-    points = 40 * periods
+    period = 1 / frequency
+    span = periods * period
+    per_period = 40
+    step = period / per_period
+    hop_samples = int(round((hop or 0.5 * period) / step))
+    points = per_period * periods
+    # uniform samples from half a period before start to half a period after stop
+    first = start - period / 2
+    count = int(math.floor((stop - start) / step + 1e-6)) + per_period + 1
+    grid = first + np.arange(count) * step
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise MeasureError(f"window from {start:g} to {stop:g} s lies outside the run")
+    samples = np.interp(grid, time, value)
+    # centred one-period mean, the ends of the period at half weight
+    kernel = np.ones(per_period + 1)
+    kernel[0] = kernel[-1] = 0.5
+    kernel /= per_period
+    tone_only = samples[per_period // 2:count - per_period // 2] - np.convolve(samples, kernel, mode="valid")
+    base = grid[per_period // 2:count - per_period // 2]
     weights = np.hanning(points + 2)[1:-1]
     weights /= weights.sum()
-    offsets = (np.arange(points) + 0.5) * span / points
     centres, amplitudes = [], []
-    edge = start
-    while edge + span <= stop + 1e-15:
-        grid = edge + offsets
-        if grid[0] < time[0] or grid[-1] > time[-1]:
-            raise MeasureError(f"window at {edge:g} s lies outside the run")
-        samples = np.interp(grid, time, value)
-        phasor = np.exp(-2j * math.pi * frequency * grid)
-        amplitudes.append(2 * abs(np.sum(weights * samples * phasor)))
-        centres.append(edge + span / 2)
-        edge += hop
+    index = 0
+    while index + points <= len(base):
+        window = slice(index, index + points)
+        phasor = np.exp(-2j * math.pi * frequency * base[window])
+        amplitudes.append(2 * abs(np.sum(weights * tone_only[window] * phasor)))
+        centres.append(base[index] + (points - 1) * step / 2)
+        index += hop_samples
     if not amplitudes:
         raise MeasureError("no whole window between start and stop")
     return np.array(centres), np.array(amplitudes)
