@@ -42,7 +42,7 @@ rline line vss 50
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(xsection_2.cbf) v(xsection_2.cbr) v(swg) v(swbg) v(vcas)
+save v(xsection_2.cbf) v(xsection_2.cbr) v(swg) v(swbg) v(vcas) v(vdd) v(pi2) v(pc2)
 tran 5p 240n 0 20p
 
 let stop_time = time[length(time) - 1]
@@ -133,8 +133,29 @@ end
 meas tran vcas_before find v(vcas) at=119.9n
 meas tran vcas_least min v(vcas) from=120n to=139n
 let vcas_sag_v = vcas_before - vcas_least
+
+* Overlap of the two directions of section 2: the time over all edges during which both
+* cascodes carry more than 5 % of the active current, read from the line resistors. The
+* power-up before 119 ns is left out.
+let forward_current = (v(vdd) - v(pi2)) / 25
+let reverse_current = (v(vdd) - v(pc2)) / 25
+let forward_active = -1
+let reverse_active = -1
+meas tran forward_active avg forward_current from=130n to=139n
+meas tran reverse_active avg reverse_current from=150n to=159n
+if forward_active lt 1m
+  echo "no active forward current"
+  quit 1
+end
+if reverse_active lt 1m
+  echo "no active reverse current"
+  quit 1
+end
+let both_on = (time gt 119n) * (forward_current gt 0.05 * forward_active) * (reverse_current gt 0.05 * reverse_active)
+let both_on_time = integ(both_on)
+let overlap_ns = both_on_time[length(both_on_time) - 1] * 1e9
 let base_delay_ns = base_worst
 let switch_delay_ns = switch_worst
-print base_delay_ns switch_delay_ns vcas_sag_v
+print base_delay_ns switch_delay_ns vcas_sag_v overlap_ns
 .endc
 .end
