@@ -100,11 +100,13 @@ C {devices/lab_pin.sym} 1600 450 0 1 {name=l53 sig_type=std_logic lab=vbce}
 C {devices/lab_pin.sym} 1600 510 0 1 {name=l54 sig_type=std_logic lab=base}
 T {4.8k, 8 x 600: the pair draws 1/8 of a group's
 base current} 1730 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 640 0 0 {name=CFF model=cap_cmim w=8e-6 l=8e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1600 640 0 0 {name=CFF model=cap_cmim w=16e-6 l=16e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1600 610 0 1 {name=l55 sig_type=std_logic lab=vbce}
 C {devices/lab_pin.sym} 1600 670 0 1 {name=l56 sig_type=std_logic lab=base}
-T {96 fF lifts the pole of RREF and the pair's base
-above the helper crossover} 1730 610 0 0 0.2 0.2 {}
+T {384 fF lifts the pole of RREF and the pair's base
+above the helper crossover. It also ends the pair's
+copy of the feed-through near 85 MHz, so a supply kick
+moves vbce about 40% less than with 96 fF} 1730 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RLS w=0.5e-6 l=4.6e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1600 770 0 1 {name=l57 sig_type=std_logic lab=collector}
 C {devices/lab_pin.sym} 1600 830 0 1 {name=l58 sig_type=std_logic lab=follower}
@@ -323,15 +325,15 @@ C {devices/lab_pin.sym} 1880 2210 0 1 {name=l442 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2000 2180 0 0 {name=CW16 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 2000 2150 0 1 {name=l443 sig_type=std_logic lab=clean}
 C {devices/lab_pin.sym} 2000 2210 0 1 {name=l444 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3700 1760 0 0 {name=CFT model=cap_cmim w=4.2e-6 l=4.2e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 3700 1760 0 0 {name=CFT model=cap_cmim w=4.6e-6 l=4.6e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 3700 1730 0 1 {name=l461 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3700 1790 0 1 {name=l462 sig_type=std_logic lab=base}
-T {26 fF gives the pair the sections' feed-through. Each
+T {32 fF gives the pair the sections' feed-through. Each
 CE base takes the line's ripple through C1 and 600 ohm,
-and the pair takes the same through CFT and RREF (1/8 of
-C1, 8 x 600), so the helper loop moves vbce against it.
-At 50 MHz this cuts the sections' current ripple
-about threefold} 3830 1730 0 0 0.2 0.2 {}
+and the pair takes the same through CFT and RREF, so the
+helper loop moves vbce against it. Sized with CFF for the
+50 MHz ripple. A larger CFT cancels more at 50 MHz but
+moves vbce further under the supply kick} 3830 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 480 0 0 {name=RPE w=100e-6 l=0.9e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1800 450 0 1 {name=l200 sig_type=std_logic lab=pair_emitter}
 C {devices/lab_pin.sym} 1800 510 0 1 {name=l201 sig_type=std_logic lab=vss}
