@@ -54,6 +54,17 @@ def main():
                 db = 20 * np.log10(np.maximum(amplitudes, 1e-30) / final)
                 samples = [float(np.interp(edge + t * 1e-9, centres, db)) for t in (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 5.0, 10.0)]
                 text.append(port + " dB at 0.5,1,1.5,2,2.5,3,5,10 ns: " + " ".join(f"{s:+.2f}" for s in samples))
+                # the same with the baseband removed: a mean over one period of the tone holds none of it
+                grid = np.arange(edge - 1e-9, edge + 30e-9, 2.5e-12)
+                sampled = np.interp(grid, time, wave)
+                baseband = np.convolve(sampled, np.ones(40) / 40, mode="same")
+                centres, amplitudes = measure.envelope(grid, sampled - baseband, 10e9, edge, edge + 28e-9)
+                final = abs(measure.tone(grid, sampled - baseband, 10e9, edge + 28e-9, edge + 29.5e-9))
+                db = 20 * np.log10(np.maximum(amplitudes, 1e-30) / final)
+                samples = [float(np.interp(edge + t * 1e-9, centres, db)) for t in (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 5.0, 10.0)]
+                outside = np.nonzero(np.abs(db) > 1.0)[0]
+                settle = 0.0 if len(outside) == 0 else ((centres[outside[-1]] + centres[outside[-1] + 1]) / 2 - edge) * 1e9
+                text.append(port + " no baseband:                  " + " ".join(f"{s:+.2f}" for s in samples) + f" | settle {settle:.3f}")
             bases = []
             for name in ["v(xdut.xcore_a1.cbf)", "v(xdut.xcore_b1.cbr)", "v(xdut.vcf_a)", "v(xdut.vcr_a)", "v(xdut.vcf_b)", "v(xdut.vcr_b)"]:
                 before, after = at(columns, name, edge - 0.1e-9), at(columns, name, edge + 5e-9)

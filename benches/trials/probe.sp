@@ -63,6 +63,7 @@ save v(p1) v(p2) v(p3) v(vss) v(vdd) v(vddl) v(xdut.vcf_a) v(xdut.vcr_a) v(xdut.
 + v(xdut.vcas) v(xdut.vbce) v(xdut.swg_a) v(xdut.swg_b) v(xdut.xcore_a1.bf) v(xdut.xcore_a1.br)
 + v(xdut.xcore_b1.br) v(xdut.xcore_a1.xf) v(xdut.xcore_b1.xr) v(xdut.xcore_a1.cbf) v(xdut.xcore_b1.cbr)
 + v(xdut.xcore_a1.mf) v(xdut.xcore_b1.mr) v(xdut.c3) v(xdut.a3) v(xdut.b3)
++ v(xdut.xbias.base) v(xdut.xbias.collector) v(xdut.xbias.clean) v(xdut.xbias.follower) v(xdut.xbias.ptat) v(xdut.xbias.pbias) v(xdut.xbias.cascode) v(xdut.c1) v(xdut.a1)
 run
 let stop_time = time[length(time) - 1]
 if stop_time lt 150.99n
@@ -75,6 +76,7 @@ wrdata probe.dat v(p1) v(p2) v(p3) v(vss) v(vdd) v(vddl) v(xdut.vcf_a) v(xdut.vc
 + v(xdut.vcr_b) v(xdut.vcas) v(xdut.vbce) v(xdut.swg_a) v(xdut.swg_b) v(xdut.xcore_a1.bf)
 + v(xdut.xcore_a1.br) v(xdut.xcore_b1.br) v(xdut.xcore_a1.xf) v(xdut.xcore_b1.xr) v(xdut.xcore_a1.cbf)
 + v(xdut.xcore_b1.cbr) v(xdut.xcore_a1.mf) v(xdut.xcore_b1.mr) v(xdut.c3) v(xdut.a3) v(xdut.b3)
++ v(xdut.xbias.base) v(xdut.xbias.collector) v(xdut.xbias.clean) v(xdut.xbias.follower) v(xdut.xbias.ptat) v(xdut.xbias.pbias) v(xdut.xbias.cascode) v(xdut.c1) v(xdut.a1)
 let done = 1
 print done
 .endc
