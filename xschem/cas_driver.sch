@@ -60,27 +60,27 @@ C {devices/lab_pin.sym} 340 170 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 300 200 0 0 {name=l30 lab=sa_f}
 C {devices/lab_pin.sym} 340 230 0 1 {name=l31 lab=sb_f}
 C {devices/lab_pin.sym} 340 200 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 200 0 0 {name=MBAF model=sg13_hv_pmos w=48u l=0.4u ng=12 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 200 0 0 {name=MBAF model=sg13_hv_pmos w=12u l=0.4u ng=3 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 170 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l34 lab=sb_f}
 C {devices/lab_pin.sym} 660 230 0 1 {name=l35 lab=ea_f}
 C {devices/lab_pin.sym} 660 200 0 1 {name=l36 lab=vdd}
-T {rising-edge boost: 48 um pull a latch node
+T {rising-edge boost: 12 um pull a latch node
 up once the other side has fallen. The series
 device opens about 0.2 ns after the node
 is high, so at the next edge the cascodes
 fight only the 2 um loads} 680 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 200 0 0 {name=MEAF model=sg13_hv_pmos w=48u l=0.4u ng=12 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 200 0 0 {name=MEAF model=sg13_hv_pmos w=12u l=0.4u ng=3 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 170 0 1 {name=l37 lab=ea_f}
 C {devices/lab_pin.sym} 940 200 0 0 {name=l38 lab=da_f}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l39 lab=sa_f}
 C {devices/lab_pin.sym} 980 200 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 200 0 0 {name=MBBF model=sg13_hv_pmos w=48u l=0.4u ng=12 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 200 0 0 {name=MBBF model=sg13_hv_pmos w=12u l=0.4u ng=3 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 170 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 1260 200 0 0 {name=l42 lab=sa_f}
 C {devices/lab_pin.sym} 1300 230 0 1 {name=l43 lab=eb_f}
 C {devices/lab_pin.sym} 1300 200 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 200 0 0 {name=MEBF model=sg13_hv_pmos w=48u l=0.4u ng=12 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 200 0 0 {name=MEBF model=sg13_hv_pmos w=12u l=0.4u ng=3 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 170 0 1 {name=l45 lab=eb_f}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l46 lab=db_f}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l47 lab=sb_f}
@@ -127,22 +127,20 @@ C {devices/lab_pin.sym} 340 570 0 1 {name=l77 lab=db_f}
 C {devices/lab_pin.sym} 300 600 0 0 {name=l78 lab=nb_f}
 C {devices/lab_pin.sym} 340 630 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 340 600 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 600 0 0 {name=MSPF model=sg13_hv_pmos w=32u l=0.4u ng=8 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 600 0 0 {name=MSPF model=sg13_hv_pmos w=12u l=0.4u ng=3 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 570 0 1 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l82 lab=vcr}
 C {devices/lab_pin.sym} 660 630 0 1 {name=l83 lab=vcr_n}
 C {devices/lab_pin.sym} 660 600 0 1 {name=l84 lab=vdd}
 T {senses the other output. Its PMOS sees
-0.4 V at most, so it stays off. 32 um over
-1 um put the threshold near 1.5 V, so the
-NAND sees the release early; the overlap
-figure of the driver bench stays at zero} 680 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 600 0 0 {name=MSNF model=sg13_hv_nmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
+0.4 V at most, so it stays off, and 12 um
+let the NAND see the release within 0.1 ns} 680 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 600 0 0 {name=MSNF model=sg13_hv_nmos w=6u l=0.45u ng=2 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 570 0 1 {name=l85 lab=vcr_n}
 C {devices/lab_pin.sym} 940 600 0 0 {name=l86 lab=vcr}
 C {devices/lab_pin.sym} 980 630 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 980 600 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 600 0 0 {name=MG1PF model=sg13_hv_pmos w=40u l=0.4u ng=10 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 600 0 0 {name=MG1PF model=sg13_hv_pmos w=16u l=0.4u ng=4 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 570 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 1260 600 0 0 {name=l90 lab=sb_f}
 C {devices/lab_pin.sym} 1300 630 0 1 {name=l91 lab=gate_f}
@@ -154,15 +152,14 @@ both outputs low. Each input falls fast on
 the edge that turns this output off; the
 sense input is at the top of the stack
 because it arrives last on a direction change.
-40 um PMOS pull the output stage off
-against the stack while its input falls,
-and 48 um NMOS turn it on} 1320 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 600 0 0 {name=MG2PF model=sg13_hv_pmos w=40u l=0.4u ng=10 m=1 spiceprefix=X}
+16 um and 48 um drive the output stage
+in about 0.2 ns} 1320 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 600 0 0 {name=MG2PF model=sg13_hv_pmos w=16u l=0.4u ng=4 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l94 lab=sa_r}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l95 lab=gate_f}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MG3PF model=sg13_hv_pmos w=40u l=0.4u ng=10 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MG3PF model=sg13_hv_pmos w=16u l=0.4u ng=4 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l97 lab=vdd}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l98 lab=vcr_n}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l99 lab=gate_f}
@@ -237,22 +234,22 @@ C {devices/lab_pin.sym} 340 1170 0 1 {name=l149 lab=vdd}
 C {devices/lab_pin.sym} 300 1200 0 0 {name=l150 lab=sa_r}
 C {devices/lab_pin.sym} 340 1230 0 1 {name=l151 lab=sb_r}
 C {devices/lab_pin.sym} 340 1200 0 1 {name=l152 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1200 0 0 {name=MBAR model=sg13_hv_pmos w=48u l=0.4u ng=12 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 1200 0 0 {name=MBAR model=sg13_hv_pmos w=12u l=0.4u ng=3 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 1170 0 1 {name=l153 lab=vdd}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l154 lab=sb_r}
 C {devices/lab_pin.sym} 660 1230 0 1 {name=l155 lab=ea_r}
 C {devices/lab_pin.sym} 660 1200 0 1 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1200 0 0 {name=MEAR model=sg13_hv_pmos w=48u l=0.4u ng=12 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 1200 0 0 {name=MEAR model=sg13_hv_pmos w=12u l=0.4u ng=3 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1170 0 1 {name=l157 lab=ea_r}
 C {devices/lab_pin.sym} 940 1200 0 0 {name=l158 lab=da_r}
 C {devices/lab_pin.sym} 980 1230 0 1 {name=l159 lab=sa_r}
 C {devices/lab_pin.sym} 980 1200 0 1 {name=l160 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1200 0 0 {name=MBBR model=sg13_hv_pmos w=48u l=0.4u ng=12 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1200 0 0 {name=MBBR model=sg13_hv_pmos w=12u l=0.4u ng=3 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1170 0 1 {name=l161 lab=vdd}
 C {devices/lab_pin.sym} 1260 1200 0 0 {name=l162 lab=sa_r}
 C {devices/lab_pin.sym} 1300 1230 0 1 {name=l163 lab=eb_r}
 C {devices/lab_pin.sym} 1300 1200 0 1 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1200 0 0 {name=MEBR model=sg13_hv_pmos w=48u l=0.4u ng=12 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1200 0 0 {name=MEBR model=sg13_hv_pmos w=12u l=0.4u ng=3 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1170 0 1 {name=l165 lab=eb_r}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l166 lab=db_r}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=l167 lab=sb_r}
@@ -297,27 +294,27 @@ C {devices/lab_pin.sym} 340 1570 0 1 {name=l197 lab=db_r}
 C {devices/lab_pin.sym} 300 1600 0 0 {name=l198 lab=nb_r}
 C {devices/lab_pin.sym} 340 1630 0 1 {name=l199 lab=vss}
 C {devices/lab_pin.sym} 340 1600 0 1 {name=l200 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1600 0 0 {name=MSPR model=sg13_hv_pmos w=32u l=0.4u ng=8 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 1600 0 0 {name=MSPR model=sg13_hv_pmos w=12u l=0.4u ng=3 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 1570 0 1 {name=l201 lab=vdd}
 C {devices/lab_pin.sym} 620 1600 0 0 {name=l202 lab=vcf}
 C {devices/lab_pin.sym} 660 1630 0 1 {name=l203 lab=vcf_n}
 C {devices/lab_pin.sym} 660 1600 0 1 {name=l204 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 1600 0 0 {name=MSNR model=sg13_hv_nmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1600 0 0 {name=MSNR model=sg13_hv_nmos w=6u l=0.45u ng=2 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1570 0 1 {name=l205 lab=vcf_n}
 C {devices/lab_pin.sym} 940 1600 0 0 {name=l206 lab=vcf}
 C {devices/lab_pin.sym} 980 1630 0 1 {name=l207 lab=vss}
 C {devices/lab_pin.sym} 980 1600 0 1 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1600 0 0 {name=MG1PR model=sg13_hv_pmos w=40u l=0.4u ng=10 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1600 0 0 {name=MG1PR model=sg13_hv_pmos w=16u l=0.4u ng=4 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1570 0 1 {name=l209 lab=vdd}
 C {devices/lab_pin.sym} 1260 1600 0 0 {name=l210 lab=sb_r}
 C {devices/lab_pin.sym} 1300 1630 0 1 {name=l211 lab=gate_r}
 C {devices/lab_pin.sym} 1300 1600 0 1 {name=l212 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1600 0 0 {name=MG2PR model=sg13_hv_pmos w=40u l=0.4u ng=10 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1600 0 0 {name=MG2PR model=sg13_hv_pmos w=16u l=0.4u ng=4 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1570 0 1 {name=l213 lab=vdd}
 C {devices/lab_pin.sym} 1580 1600 0 0 {name=l214 lab=sa_f}
 C {devices/lab_pin.sym} 1620 1630 0 1 {name=l215 lab=gate_r}
 C {devices/lab_pin.sym} 1620 1600 0 1 {name=l216 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MG3PR model=sg13_hv_pmos w=40u l=0.4u ng=10 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MG3PR model=sg13_hv_pmos w=16u l=0.4u ng=4 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l217 lab=vdd}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l218 lab=vcf_n}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l219 lab=gate_r}

@@ -57,26 +57,24 @@ C {devices/lab_pin.sym} 340 170 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 300 200 0 0 {name=l30 lab=sa}
 C {devices/lab_pin.sym} 340 230 0 1 {name=l31 lab=sb}
 C {devices/lab_pin.sym} 340 200 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 200 0 0 {name=MBA model=sg13_hv_pmos w=24u l=0.4u ng=6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 200 0 0 {name=MBA model=sg13_hv_pmos w=8u l=0.4u ng=2 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 170 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l34 lab=sb}
 C {devices/lab_pin.sym} 660 230 0 1 {name=l35 lab=ea}
 C {devices/lab_pin.sym} 660 200 0 1 {name=l36 lab=vdd}
 T {rising-edge boost as in cas_driver:
-24 um, enabled only while its node is low.
-sw falls only once sa has risen, so this
-edge sets the switch's turn-off} 680 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 200 0 0 {name=MEA model=sg13_hv_pmos w=24u l=0.4u ng=6 m=1 spiceprefix=X}
+8 um, enabled only while its node is low} 680 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 200 0 0 {name=MEA model=sg13_hv_pmos w=8u l=0.4u ng=2 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 170 0 1 {name=l37 lab=ea}
 C {devices/lab_pin.sym} 940 200 0 0 {name=l38 lab=da}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l39 lab=sa}
 C {devices/lab_pin.sym} 980 200 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 200 0 0 {name=MBB model=sg13_hv_pmos w=24u l=0.4u ng=6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 200 0 0 {name=MBB model=sg13_hv_pmos w=8u l=0.4u ng=2 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 170 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 1260 200 0 0 {name=l42 lab=sa}
 C {devices/lab_pin.sym} 1300 230 0 1 {name=l43 lab=eb}
 C {devices/lab_pin.sym} 1300 200 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 200 0 0 {name=MEB model=sg13_hv_pmos w=24u l=0.4u ng=6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 200 0 0 {name=MEB model=sg13_hv_pmos w=8u l=0.4u ng=2 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 170 0 1 {name=l45 lab=eb}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l46 lab=db}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l47 lab=sb}
@@ -112,21 +110,19 @@ C {devices/lab_pin.sym} 1620 370 0 1 {name=l69 lab=db}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l70 lab=m1}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MI1P model=sg13_hv_pmos w=12u l=0.4u ng=3 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MI1P model=sg13_hv_pmos w=8u l=0.4u ng=2 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l74 lab=sa}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l75 lab=n1}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l76 lab=vdd}
 T {both outputs come from sa, which falls
-fast when the path is enabled. 8 um NMOS
-and 32 um PMOS after it speed the edge
-that follows the slow rise of sa} 40 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 600 0 0 {name=MI1N model=sg13_hv_nmos w=8u l=0.45u ng=2 m=1 spiceprefix=X}
+fast when the path is enabled} 40 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 600 0 0 {name=MI1N model=sg13_hv_nmos w=3u l=0.45u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 570 0 1 {name=l77 lab=n1}
 C {devices/lab_pin.sym} 300 600 0 0 {name=l78 lab=sa}
 C {devices/lab_pin.sym} 340 630 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 340 600 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 600 0 0 {name=MI2P model=sg13_hv_pmos w=32u l=0.4u ng=8 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 600 0 0 {name=MI2P model=sg13_hv_pmos w=16u l=0.4u ng=4 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 570 0 1 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l82 lab=n1}
 C {devices/lab_pin.sym} 660 630 0 1 {name=l83 lab=n2}
@@ -142,14 +138,13 @@ C {devices/lab_pin.sym} 1260 600 0 0 {name=l90 lab=n2}
 C {devices/lab_pin.sym} 1300 630 0 1 {name=l91 lab=sw}
 C {devices/lab_pin.sym} 1300 600 0 1 {name=l92 lab=vdd}
 T {series gate: 140 ohm into the
-850 ohm gate resistor, 32 um NMOS to
-pull it off as fast as it turns on} 1320 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=MSWN model=sg13_hv_nmos w=32u l=0.45u ng=8 m=1 spiceprefix=X}
+850 ohm gate resistor} 1320 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=MSWN model=sg13_hv_nmos w=12u l=0.45u ng=3 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l93 lab=sw}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l94 lab=n2}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MSBP model=sg13_hv_pmos w=32u l=0.4u ng=8 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MSBP model=sg13_hv_pmos w=24u l=0.4u ng=6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l97 lab=vdd}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l98 lab=n1}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l99 lab=swb}
