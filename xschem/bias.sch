@@ -174,14 +174,13 @@ C {devices/lab_pin.sym} 920 510 0 1 {name=l93 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 920 480 0 1 {name=l94 sig_type=std_logic lab=vdd}
 T {16 x ML1: about 2 mA at full slew, so the
 larger reservoir still settles in 55 ns} 1030 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 1280 0 0 {name=CR1 model=cap_cmim w=146e-6 l=146e-6 spiceprefix=X m=2}
+C {sg13g2_pr/cap_cmim.sym} 2300 1280 0 0 {name=CR1 model=cap_cmim w=146e-6 l=146e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 2300 1250 0 1 {name=l95 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 2300 1310 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {2 x 64 pF reservoir: the base charge of a change
-sags vcas by 21 to 27 mV (driver bench), so the slow
-recovery no longer sets the final amplitude; 64 pF
-gave 43 to 54 mV and 16 pF 0.17 V} 2430 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 1440 0 0 {name=CR2 model=cap_cmim w=146e-6 l=146e-6 spiceprefix=X m=2}
+T {2 x 32 pF reservoir: four cascode bases switching
+sag vcas by 50 mV; with 16 pF the sag was 0.17 V and
+held the gain 0.8 dB low for 10 ns after the change} 2430 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 1440 0 0 {name=CR2 model=cap_cmim w=146e-6 l=146e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 2300 1410 0 1 {name=l97 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 2300 1470 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 640 0 0 {name=MSTART model=sg13_hv_nmos w=300u l=0.45u ng=60 spiceprefix=X m=1}
@@ -189,7 +188,7 @@ C {devices/lab_pin.sym} 920 610 0 1 {name=l301 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 640 0 0 {name=l302 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 670 0 1 {name=l303 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 920 640 0 1 {name=l304 sig_type=std_logic lab=vss}
-T {start-up: charges the 128 pF on vcas to about
+T {start-up: charges the 64 pF on vcas to about
 vdd - 1.1 V in a few ns at power-up, then sits off
 with 0.4 V of Vgs} 1030 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 800 0 0 {name=MSTARTC model=sg13_hv_nmos w=10u l=0.45u ng=2 spiceprefix=X m=1}
