@@ -249,9 +249,10 @@ Review of the drawn core
 ------------------------
 
 The drawn core was reviewed with the ``switching`` deck cut to its first changes and the
-section run alone. The findings N1 to N6 all bear on ``mode_switching`` and on the run time,
-and the switching redesign takes them up. Until then each stands as follows, with the run
-that shows it today.
+section run alone. The findings N1 to N6 all bear on ``mode_switching`` and on the run time.
+A trial deck (``benches/trials/probe.sp``) reproduced N1 to N4 at tt and ff_cold, with and
+without the kick and with path B held, before anything was changed (design failures, "Mode
+changes seen in a trial deck").
 
 .. list-table::
    :header-rows: 1
@@ -266,36 +267,52 @@ that shows it today.
      - The driver takes most of the 2 ns (cascode base at 90 % after 1.37 ns at tt and
        2.01 ns at ss_hot)
      - blocks switching
-     - open, rows ``driver_base_delay`` and ``driver_switch_delay`` in
+     - open. Resizing took the base to 1.24 and 1.87 ns but slowed the whole circuit's
+       changes, so the earlier sizes stay. Each thick-oxide gate costs 0.1 to 0.25 ns,
+       so the way on is a thin-oxide logic path ahead of one level shift. The two
+       cascodes of a section never conduct together (``driver_overlap``, 0 at every
+       corner). Rows ``driver_base_delay`` and ``driver_switch_delay`` in
        ``signoff/pending``
-     - ``driver`` at every corner, ``switching``
+     - ``driver`` at every corner (``overlap_ns`` added), ``switching``
    * - N2
-     - The idle direction's CE sits saturated and overshoots when it turns on (collector
-       current to 10.7 mA against 4.0 mA)
+     - The idle direction's CE sits saturated and overshoots when it turns on (current to
+       263 % over its final value, above 103 % for 1.27 ns at tt)
      - blocks switching
-     - open
-     - ``switching``
+     - open. A charge-cancelling inverter in the section cut the time above 103 % to
+       0.34 ns on the schematic but left the outputs 2 dB low for 3 ns in the whole
+       circuit, and was not kept. Self-heating leaves a turned-on CE 6 to 9 % low for
+       about 5 ns in any case. Row ``section_turn_on`` in ``signoff/pending``
+     - ``section_step`` at every corner, ``switching``
    * - N3
      - The shared vbce dips 10 to 15 mV for about 3 ns after every edge
      - blocks switching
-     - open
-     - ``switching``
+     - partly fixed. The kick reached vbce mainly through CFT; a larger CFF and a second
+       vdd array take the excursion after 0.5 ns to 4.7 mV at tt and 6.6 mV at ff_cold,
+       at the cost of 6 dB of ripple correction (``ripple_tran`` still met). Row
+       ``bias_excursion`` in ``signoff/pending``
+     - ``switching`` (``bias_excursion_mv``), ``ripple_tran``, ``bias``, ``startup``
    * - N4
      - vcas sags 85 to 110 mV at every base change and recovers in 20 ns
      - risks switching and the run time
-     - open
-     - ``driver``, ``switching``
+     - open. A 128 pF reservoir halved the sag but slowed the changes at tt and stopped
+       the ff_cold run, so 64 pF stays. The tail still sets each final amplitude, so the
+       states stay 30 ns. Row ``vcas_sag`` in ``signoff/pending``
+     - ``driver`` (``vcas_sag_v``), ``switching``
    * - N5
      - One path forward and the other reverse closes a loop through the supply package
        (mu -18.8 at 1 GHz at ff_cold for that word, which no mode uses)
      - risks switching
-     - open. The same loop, with both paths reverse, lifts CMB_DUAL by 0.45 dB at ff_cold,
-       and it is the model's largest error (0.44 dB), because the model's blocks hold vdd
-       ideal (design failures, "Model 0.44 dB under the transistors at ff_cold")
-     - ``model`` at ff_cold
+     - ``switching`` now runs CMB_P2 to DIV_P3 and DIV_P2 to CMB_P3 at every corner; they
+       settle like the other changes, and the 1 GHz content at every port falls under
+       0.1 mV within 8 ns after both, as after CMB_DUAL to CMB_P2, so no interlock was
+       added. ``stability`` prints the mixed words' mu (``mu_mixed``, -18.76 at ff_cold),
+       judged by no row
+     - ``switching``, ``stability``
    * - N6
      - The sign-off's runs add up to several CPU hours, over CI's 120 minutes on 2 cores
      - risks the CI limit
-     - open. The model, logic and flow benches and the two new faults were kept short,
-       and CI prints the summed run time of every bench run (``tools/run_time.py``)
+     - open. The shorter hold moved settle times by up to 1.7 ns while N4's tail stands,
+       and a merged detector load drew 1 to 5 % more current, so neither was taken. CI
+       prints the summed run time (``tools/run_time.py``), and the README gives each
+       bench's budget
      - the summed run time in CI's log and the README

@@ -408,3 +408,119 @@ Icarus crashes on an array element as a task's output
    13 also takes no unpacked struct and no array as a task's argument. The model now
    reads each parameter line into two scalars and copies them, and keeps the line
    being solved in arrays of the module.
+
+Mode changes seen in a trial deck
+   ``benches/trials/probe.sp`` runs the first three changes of ``switching`` (OFF to
+   DIV_DUAL, DIV_DUAL to CMB_DUAL, CMB_DUAL to CMB_P2) with the inner nodes saved, on the
+   extracted core. At tt the cascode base reached 90 % 1.26 ns after the first edge and
+   0.90 ns at ff_cold. vcas fell from 2.186 to 2.091 V (tt) and from 2.329 to 2.220 V
+   (ff_cold) and was still 36 mV low 30 ns later. After the first edge the 10 GHz output
+   stood +1.8 dB at 1.5 ns and +0.8 dB at 2.5 ns at tt, and +3.8 dB at 1 ns then -1.35 dB
+   at 3 ns at ff_cold. vbce moved 6.0, 11.5 and 6.0 mV (tt) and 10.4, 6.2 and 9.8 mV
+   (ff_cold) later than 0.5 ns after the three edges.
+   Two trials separate the causes. Without the kick, vbce still moved 8.9 and 10.0 mV
+   after the first edge, where four CEs leave saturation, but only 1.6 and 2.0 mV after
+   the third, where path B's reverse sections turn off. With path B's controls held, the
+   third edge is the kick alone: vbce moved 3.7 mV (tt) and 6.6 mV (ff_cold), and the
+   output moved -1.1 and +1.1 dB (tt), -1.35 and +1.4 dB (ff_cold) without any control
+   change, a settle time of 1.575 ns on its own. So the kick sets most of vbce's move
+   after a change that turns sections off, and the four CEs leaving saturation set it
+   after a turn-on.
+
+Tone amplitude read with the port's baseband pulse
+   The settle time's envelope took the 10 GHz amplitude in Hann windows three periods
+   long, whose main lobe reaches down to about 3 GHz. The kick and the line's current
+   steps put a baseband pulse with 0.1 ns edges on the ports, and part of it was read as
+   tone. A 50 mV trapezoid of the kick's shape under a 50 mV tone moved the old envelope
+   by 0.24 dB. A centred one-period mean is now taken off before the window, which leaves
+   the tone unchanged and the same pulse under 0.3 dB (tests/test_measure.py). The
+   probe's first change read 2.325 ns before and 2.274 ns after at tt on the schematic.
+
+Idle-CE kick compensation in the section
+   A charge-cancelling path in each direction was tried on the schematic: an npn13G2
+   (Nx=2) switched from the cascode base through 29 kohm pulls its collector down 2.3 V
+   at turn-on, and 11 fF from that collector takes about 25 fC out of the CE base while
+   the collector's rise pushes charge in. The base feed was cut to 40 and 276 ohm so the
+   base recovers in 0.15 ns, and C1 grew to 225 fF to keep gm. In ``section_step`` the
+   time above 103 % fell from 1.20 to 0.34 ns at tt and from 1.23 to 0.30 ns at ff_cold,
+   gm fell 0.8 to 1.4 %, and the active direction drew 150 uA more. In the whole circuit
+   (probe, tt, schematic) the first change settled in 1.374 ns against 2.274, but the
+   next two took 2.874 and 3.224 ns against 1.674, because the outputs now sagged up to
+   2 dB for 3 ns: the faster feed carries more of each kick onto vbce, and the CE warms
+   for about 5 ns after it turns on. Self-heating alone leaves the current 6 to 9 %
+   under its steady value after a turn-on from cold (npn13G2 Nx=1: about 11 K/mW and a
+   5 ns thermal time constant), which no cure within a few hundred microamperes of idle
+   current removes. The cure was not kept. Other tries on the same bench: the faster
+   feed alone (settle above 103 % 0.75 ns), a reduced idle bias switched at the base
+   (1.05 to 3.5 ns, because any switched bias adds charge at turn-on), an HV PMOS
+   pull-down (no effect), an emitter-degenerated inverter (compensation 0.3 ns late).
+   Row ``section_turn_on`` stays open.
+
+Driver delay set by its thick-oxide stages
+   Resizing the cascode driver (latch boosts 12 to 48 um, a sense inverter with its
+   threshold near 1.5 V, NAND pull-ups 16 to 40 um) took ``driver_base_delay`` from
+   1.37 to 1.24 ns at tt and from 2.01 to 1.87 ns at ss_hot, and the switch driver's
+   from 1.17 to 0.88 and from 1.67 to 1.35 ns. The cascodes of a section never conduct
+   together (``driver_overlap`` 0 at every corner). Each HV gate costs 0.1 to 0.25 ns at
+   tt, and the output stage alone needs 0.30 ns into the 91 ohm, 0.5 pF base network
+   with an ideal gate step, so level shift, cross-gating and output do not fit 0.9 ns at
+   ss_hot. Tried and dropped: a NOR3 with a follower (1.62 ns at tt), the request logic
+   in thin oxide ahead of the shifter (1.57 ns), the shifter's cascode gate at an ideal
+   1.7 V (0.03 ns better, so pull-down strength is not the limit), a buffered latch copy
+   into the NAND (1.48 ns). A follower from vdd ahead of the vcas PMOS cut the vcas sag
+   from 49 to 32 mV but lengthened the delay to 1.48 ns, and was not kept, so row
+   ``vcas_sag`` stays open. The way on is a logic path in thin oxide ahead of one level
+   shift per output.
+
+vbce moved by the kick through the feed-forward capacitor
+   A bias trial (``benches/trials/kick_bias.sp``: the bias block, four section loads,
+   the vdd package and decoupling, one kick) showed the kick and the sections' current
+   steps reaching vbce mainly through CFT: vdd dips 100 to 140 mV, CFT pulls the pair's
+   base down, the helper's collector integrates it, and vbce rises 5 to 8 mV and settles
+   in about 4 ns. The transfer from vdd to vbce peaked at 11.4 mV per 100 mV near
+   240 MHz against 2.55 at 50 MHz. CFF went from 96 to 384 fF, so the pair's copy of the
+   feed-through stops rising above about 85 MHz (peak 6.3 mV per 100 mV), and CFT from
+   26 to 32 fF. A second damped decoupling array on vdd (48.6 pF more) cut the kick's
+   dip from 118 to 79 mV in the trial. In the probe, vbce now moves 4.9, 4.6 and 2.8 mV
+   at tt and 6.8, 3.9 and 3.2 mV at ff_cold after the three edges. The price is 6 dB of
+   the 50 MHz correction: ``ripple_tran`` -49.2 dBc at tt against -55.6. Larger CFF
+   (20 um, -46.7 dBc), an RC ahead of CFT, 20 pF on vbce and a third array were tried
+   and gave less for their cost. Row ``bias_excursion`` stays open after the first edge.
+
+Mode switching with the redesigned blocks (attempts 8 to 13)
+   ``switching`` now runs sixteen changes, the last three across paths, each held
+   30 ns. Figures are the worst change, on the extracted core.
+
+   8. The section's charge-cancelling inverter (above), probe at tt on the schematic:
+      the first change 1.374 ns, the next two 2.874 and 3.224 ns. Not kept.
+   9. Drivers resized (above), the bias block's larger CFF and CFT and a second vdd
+      array together: 2.524 ns at tt, 4.224 at ff_cold.
+   10. The resized drivers alone: 2.724 ns at tt, 4.124 at ff_cold.
+   11. The bias block and the second vdd array alone: 2.174 ns at tt, 3.674 at ff_cold.
+       Kept.
+   12. Attempt 9 with the vcas reservoir at 128 pF: 4.074 ns at ff_cold.
+   13. Attempt 11 with the vcas reservoir at 128 pF: 2.474 ns at tt, and the ff_cold
+       run stopped at 435 ns with "timestep too small" at an idle CE. Not kept.
+
+   At ff_cold every change overshoots about +3 dB at 1 ns, as the idle CEs leave
+   saturation, and then sags 1.0 to 1.3 dB at 3 to 3.5 ns while vbce (2 to 3.6 mV low)
+   and vdd recover from the kick, so most changes settle in 3.4 to 3.6 ns. The figures
+   move by 0.1 to 0.5 ns between attempts that change little, because the sag sits
+   near the 1 dB band's edge. Row ``mode_switching`` stays open.
+
+States held 12 ns in the switching bench
+   With the states held 12 ns instead of 30 (attempt 9's design), the first change
+   settled in 2.724 against 2.524 ns at tt and in 2.524 against 4.224 ns at ff_cold,
+   though nothing before it differs, because vcas is still recovering 12 ns after an
+   edge and the final amplitude is taken from a lower gain. A 15 ns hold stopped the tt
+   run at 225 ns with "timestep too small" at an idle CE. The settle times do not match
+   the 30 ns hold within 0.05 ns, so the states stay 30 ns.
+
+Detector benches with one load for four sections
+   To cut ``detector_trip``'s cost, the four section loads were merged into one load of
+   four sections' devices (the CE as one Nx=64 npn13G2, the passives four times between
+   shared nodes). The bias block's own supply current and vbdet stayed within 0.05 %,
+   but the load drew 1.1 % more from vbce, 5 % more from vcas and 2.6 to 4.2 % more
+   from its supply, because the kit's thermal resistance scales as Nx to the power
+   -0.9, so one large device runs warmer than many small ones. One Nx=16 device per CE
+   still drew 0.8 to 1.2 % more. The loads stay as they were.
