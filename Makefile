@@ -30,7 +30,9 @@ build/rtl/dinsplit_ctrl.vvp: rtl/dinsplit_ctrl.sv
 	iverilog -g2012 -Wall -s dinsplit_ctrl_cosim -o $@ $<
 
 # Drawn cells: each device from the kit or a KLayout PCell, then the cell's
-# own Magic script places and wires them.
+# own Magic script places and wires them. KLayout exits 0 when the kit's PCell
+# library fails to load, which two KLayouts started together can cause, so each
+# device's file is checked, and made a second time if it is missing.
 LAYOUT_CELLS := sw_pair bda_core
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -41,8 +43,13 @@ build/layout/%.gds: layout/%.tcl layout/%.pcells layout/common.tcl layout/pcell.
 	@mkdir -p build/layout/pcells
 	@rm -f $@
 	while read name pcell params; do \
-	  $(KLAYOUT) -r layout/pcell.py -rd cell=$$name -rd pcell=$$pcell -rd params="$$params" \
-	    -rd out=build/layout/pcells/$$name.gds || exit 1; \
+	  rm -f build/layout/pcells/$$name.gds; \
+	  for attempt in 1 2; do \
+	    $(KLAYOUT) -r layout/pcell.py -rd cell=$$name -rd pcell=$$pcell -rd params="$$params" \
+	      -rd out=build/layout/pcells/$$name.gds || exit 1; \
+	    test -s build/layout/pcells/$$name.gds && break; \
+	  done; \
+	  test -s build/layout/pcells/$$name.gds || { echo "no device $$name from $$pcell"; exit 1; }; \
 	done < layout/$*.pcells
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "no layout from layout/$*.tcl; see build/layout/$*.log"; exit 1; }
@@ -77,12 +84,6 @@ model-records: netlists rtl layout
 record-%:
 	bash model/records.sh $*
 
-# Datasheet curves (doc/plots) from the files of a sign-off run and the model records
-RUN ?= build/signoff/dinsplit
-datasheet-plots: $(VENV)/bin/pytest
-	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
-	$(VENV)/bin/python doc/plots.py $(RUN)
-
 # Python for the measurement tests, in a folder of its own
 PYTHON ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 VENV := build/venv
@@ -90,6 +91,12 @@ VENV := build/venv
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy
+
+# Datasheet curves (doc/plots) from the files of a sign-off run and the model records
+RUN ?= build/signoff/dinsplit
+datasheet-plots: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
+	$(VENV)/bin/python doc/plots.py $(RUN)
 
 tests: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests

@@ -165,13 +165,14 @@ Electrical characteristics
 
 The table below is every row of the sign-off, over the four corners of the specification
 (tt at 2.5 V and 27 C, ss_cold and ss_hot at 2.375 V and -40 and 85 C, ff_cold at 2.625 V and
--40 C), from the sign-off in the clean-clone run of ``.ci/run`` on commit 4b7cb84 that the
+-40 C), from the sign-off in the clean-clone run of ``.ci/run`` on commit 07516ed that the
 README's results name. Least and Most are taken over the corners, and over the 30 mismatch
 samples for the rows that have them. The view says what was simulated: ``extracted`` where
 ``bda_core`` and ``sw_pair`` come from their layouts (every bench of the whole circuit, of
 the bias block's load and of the section), and ``schematic`` where only schematics are in
-the bench. Three rows are not met and stand open: ``mode_switching`` (4.075 ns at ff_cold
-against 2 ns), ``driver_base_delay`` and ``driver_switch_delay``. Every other row is met.
+the bench. Six rows are not met and stand open: ``mode_switching`` (4.224 ns at ff_cold
+against 2 ns), ``driver_base_delay``, ``driver_switch_delay``, ``vcas_sag``,
+``section_turn_on`` and ``bias_excursion``. Every other row is met.
 
 .. include:: characteristics.rst
 
@@ -215,9 +216,11 @@ the extracted core, and the model's are marked as such.
 
 .. image:: plots/return_loss_isolation.png
 
-The switching curve is the first change of the ``switching`` bench at tt, with the logic's
-20 mA kick on both supplies at the control edge. This figure is the one that the row
-``mode_switching`` still misses.
+The switching curve is the change that sets ``mode_switching`` (OFF to DIV_DUAL, 4.224 ns
+at ff_cold and 2.574 ns at tt), with the logic's 20 mA kick on both supplies at the control
+edge, against the amplitude 30 ns later. The idle CEs leaving saturation give the overshoot
+at 1 ns, and the sag near 4 ns, while vbce and vdd recover, touches the 1 dB band at ff_cold.
+The row is still missed.
 
 .. image:: plots/switching.png
 

@@ -276,7 +276,7 @@ changes seen in a trial deck").
      - ``driver`` at every corner (``overlap_ns`` added), ``switching``
    * - N2
      - The idle direction's CE sits saturated and overshoots when it turns on (current to
-       263 % over its final value, above 103 % for 1.27 ns at tt)
+       263 % over its final value, above 103 % for 1.27 ns at tt and 1.41 ns at ss_cold)
      - blocks switching
      - open. A charge-cancelling inverter in the section cut the time above 103 % to
        0.34 ns on the schematic but left the outputs 2 dB low for 3 ns in the whole
@@ -287,9 +287,9 @@ changes seen in a trial deck").
      - The shared vbce dips 10 to 15 mV for about 3 ns after every edge
      - blocks switching
      - partly fixed. The kick reached vbce mainly through CFT; a larger CFF and a second
-       vdd array take the excursion after 0.5 ns to 4.7 mV at tt and 6.6 mV at ff_cold,
-       at the cost of 6 dB of ripple correction (``ripple_tran`` still met). Row
-       ``bias_excursion`` in ``signoff/pending``
+       vdd array cut the kick's share of the excursion, at the cost of 7 dB of ripple
+       correction (``ripple_tran`` -48.8 dBc at tt, -47.2 dBc worst, still met). Row
+       ``bias_excursion`` in ``signoff/pending`` (8.2 mV at ff_cold, 6.4 mV at tt)
      - ``switching`` (``bias_excursion_mv``), ``ripple_tran``, ``bias``, ``startup``
    * - N4
      - vcas sags 85 to 110 mV at every base change and recovers in 20 ns
@@ -305,8 +305,9 @@ changes seen in a trial deck").
      - ``switching`` now runs CMB_P2 to DIV_P3 and DIV_P2 to CMB_P3 at every corner; they
        settle like the other changes, and the 1 GHz content at every port falls under
        0.1 mV within 8 ns after both, as after CMB_DUAL to CMB_P2, so no interlock was
-       added. ``stability`` prints the mixed words' mu (``mu_mixed``, -18.76 at ff_cold),
-       judged by no row
+       added. ``stability`` prints the mixed words' mu (``mu_mixed``), judged by no row.
+       The second vdd array damps the loop: ``mu_mixed`` went from -18.76 to 2.12 at
+       ff_cold
      - ``switching``, ``stability``
    * - N6
      - The sign-off's runs add up to several CPU hours, over CI's 120 minutes on 2 cores

@@ -496,17 +496,22 @@ Mode switching with the redesigned blocks (attempts 8 to 13)
    9. Drivers resized (above), the bias block's larger CFF and CFT and a second vdd
       array together: 2.524 ns at tt, 4.224 at ff_cold.
    10. The resized drivers alone: 2.724 ns at tt, 4.124 at ff_cold.
-   11. The bias block and the second vdd array alone: 2.174 ns at tt, 3.674 at ff_cold.
-       Kept.
+   11. The bias block and the second vdd array alone: 2.174 ns at tt, 3.674 at ff_cold in
+       a trial tree. Kept, but the clean-clone run of the committed sizes gave 2.574 ns at
+       tt and 4.224 at ff_cold. The trial tree was not kept, so the difference was not
+       traced.
    12. Attempt 9 with the vcas reservoir at 128 pF: 4.074 ns at ff_cold.
    13. Attempt 11 with the vcas reservoir at 128 pF: 2.474 ns at tt, and the ff_cold
        run stopped at 435 ns with "timestep too small" at an idle CE. Not kept.
 
    At ff_cold every change overshoots about +3 dB at 1 ns, as the idle CEs leave
    saturation, and then sags 1.0 to 1.3 dB at 3 to 3.5 ns while vbce (2 to 3.6 mV low)
-   and vdd recover from the kick, so most changes settle in 3.4 to 3.6 ns. The figures
-   move by 0.1 to 0.5 ns between attempts that change little, because the sag sits
-   near the 1 dB band's edge. Row ``mode_switching`` stays open.
+   and vdd recover from the kick, so a change settles in about 1.8 ns or in 3.3 to
+   4.2 ns by whether that sag crosses the 1 dB band. The figures move by up to 2 ns
+   between attempts that change little, because the sag sits at the band's edge. Row
+   ``mode_switching`` stays open. The second vdd array also lifted the mixed words'
+   mu at ff_cold from -18.76 to 2.12 and took ``model_agreement`` at ff_cold from 0.443
+   to 0.241 dB, because both come from the loop through the supply package.
 
 States held 12 ns in the switching bench
    With the states held 12 ns instead of 30 (attempt 9's design), the first change
@@ -524,3 +529,11 @@ Detector benches with one load for four sections
    from its supply, because the kit's thermal resistance scales as Nx to the power
    -0.9, so one large device runs warmer than many small ones. One Nx=16 device per CE
    still drew 0.8 to 1.2 % more. The loads stay as they were.
+
+A device missing from a drawn cell with no error
+   In a run of two clean clones side by side, one KLayout could not load the kit's PCell
+   library (``FileNotFoundError`` on one of its modules while the other clone's KLayout
+   loaded it) and still exited 0, so the switch's gate resistor was left out of
+   ``sw_pair``. LVS failed and the whole circuit lost 29 dB of gain. The layout rule now
+   checks each device's file, makes a missing one a second time, and stops if it is still
+   missing.

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 import measure  # noqa: E402
+import switching as switching_post  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
@@ -100,21 +101,27 @@ def return_loss_and_isolation(run, out):
     save(fig, out, "return_loss_isolation.png")
 
 
-def switching(run, out, corner="tt"):
-    folder = bench_folder(run, "switching", corner)
-    names = ["port_2", "fa", "supply"]
-    time, (port, control, supply) = measure.read_wrdata(folder / "switching.dat", names)
-    # the first change, OFF to DIV_DUAL, and 10 ns after it
-    edge = time[np.argmax(control > 0.6)]
-    centres, amplitudes = measure.envelope(time, port, 10e9, edge - 3e-9, edge + 12e-9)
-    fig, axes = figure(f"OFF to DIV_DUAL at {corner} with the supply kick (switching)")
-    axes.plot((centres - edge) * 1e9, 20 * np.log10(np.maximum(amplitudes, 1e-9) / 0.0316), color="black")
+def switching(run, out, worst_corner="ff_cold"):
+    """The change that sets mode_switching, at its corner and at tt, against its final amplitude."""
+    text = (bench_folder(run, "switching", worst_corner) / "post.log").read_text()
+    worst = [line for line in text.splitlines() if line.startswith("worst: ")][0][len("worst: "):]
+    change, port = worst.rsplit(" at ", 1)
+    before, after = change.split(" to ")
+    fig, axes = figure(f"{change} with the supply kick (switching)")
+    for corner, colour in (("tt", "black"), (worst_corner, "tab:blue")):
+        folder = bench_folder(run, "switching", corner)
+        hold = switching_post.read_hold(folder / "switching.timing")
+        time, columns = measure.read_wrdata(folder / "switching.dat", [port] + switching_post.CONTROLS)
+        edge = [when for when, old, new in switching_post.changes(time, columns[1:]) if (old, new) == (before, after)][0]
+        centres, amplitudes = measure.envelope(time, columns[0], 10e9, edge - 2e-9, edge + 10e-9)
+        final = abs(measure.tone(time, columns[0], 10e9, edge + hold - 2e-9, edge + hold))
+        axes.plot((centres - edge) * 1e9, 20 * np.log10(np.maximum(amplitudes, 1e-9) / final), color=colour, label=corner)
+    for level in (-1, 1):
+        axes.axhline(level, color="grey", linewidth=0.6, linestyle="--")
+    axes.set_ylim(-6, 6)
     axes.set_xlabel("time from the control edge (ns)")
-    axes.set_ylabel("P2 tone against -20 dBm in (dB)")
-    twin = axes.twinx()
-    window = (time > edge - 3e-9) & (time < edge + 12e-9)
-    twin.plot((time[window] - edge) * 1e9, supply[window], color="tab:red", linewidth=0.8)
-    twin.set_ylabel("vdd on chip (V)", color="tab:red")
+    axes.set_ylabel(f"{port.replace('port_', 'P')} tone against its final amplitude (dB)")
+    axes.legend()
     save(fig, out, "switching.png")
 
 
@@ -197,7 +204,8 @@ def limits():
 # What each bench simulates. The benches of the whole circuit and of the section hold
 # bda_core and sw_pair extracted from their layouts, the rest are schematics.
 VIEWS = {bench: "extracted" for bench in ("sparam", "stability", "imbalance", "switching", "ripple",
-                                          "ripple_tran", "function", "core", "startup", "driver", "bias")}
+                                          "ripple_tran", "function", "core", "startup", "driver", "bias",
+                                          "section_step")}
 VIEWS.update(detector="schematic", detector_trip="schematic", feed="schematic",
              model="model, against extracted", logic="RTL with the model", flow="routed sequencer")
 

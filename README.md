@@ -100,53 +100,56 @@ and unrouted nets of the final layout) and the worse corner's `setup_slack_ns` a
 
 ## Results
 
-Figures come from one run of `.ci/run` (`make check`) on a clean clone of commit 4b7cb84, on
-8 cores with an empty HOME. It ended SIGNOFF OPEN after 26.5 minutes, with 29 of the 32
-items of the whole circuit passing and the three that fail on the pending list, and both
-drawn cells SIGNOFF PASS. The run of 5c0e288 below (Run time) gave every figure the same. `bda_core` and `sw_pair` are extracted from their layouts in every
-bench of the whole circuit and of the section, and every other block is its schematic, so
-a row's view is "extracted" where the drawn cells are in its bench and "schematic" where
-they are not. Each row gives the worst corner. The time is that of the bench's run at tt
-inside the parallel run, from its first file to its last. The curves and the table of
-every figure over the corners are in `doc/datasheet.rst`. Rows that are not met stand in
-`signoff/pending` with their reason.
+Figures come from one run of `.ci/run` (`make check`) on a clean clone of commit 07516ed, on
+8 cores with an empty HOME, run side by side with a clean clone of 03a517c (Run time). It
+ended SIGNOFF OPEN after 49 minutes, with 32 of the 38 items of the whole circuit passing and
+the six that fail on the pending list, and both drawn cells SIGNOFF PASS. `bda_core` and
+`sw_pair` are extracted from their layouts in every bench of the whole circuit and of the
+section, and every other block is its schematic, so a row's view is "extracted" where the
+drawn cells are in its bench and "schematic" where they are not. Each row gives the worst
+corner. The curves and the table of every figure over the corners are in
+`doc/datasheet.rst`. Rows that are not met stand in `signoff/pending` with their reason.
 
-| row | limit | tt | worst, where | view | bench, time at tt | status |
+| row | limit | tt | worst, where | view | bench | status |
 |---|---|---|---|---|---|---|
-| gain_typical | at least 6 dB | 6.87 dB | 6.87 dB, tt | extracted | sparam, 31 s | met |
-| gain | at least 4 dB | 6.87 dB | 4.56 dB, ss_hot | extracted | sparam | met |
-| imbalance_amplitude | at most 0.5 dB | | 0.27 dB, tt, worst of 30 samples | extracted | imbalance, 30 x 4 to 9 s | met |
+| gain_typical | at least 6 dB | 6.86 dB | 6.86 dB, tt | extracted | sparam | met |
+| gain | at least 4 dB | 6.86 dB | 4.56 dB, ss_hot | extracted | sparam | met |
+| imbalance_amplitude | at most 0.5 dB | | 0.27 dB, tt, worst of 30 samples | extracted | imbalance | met |
 | imbalance_phase | at most 4 deg | | 1.08 deg, tt, worst of 30 samples | extracted | imbalance | met |
-| isolation | at least 25 dB | 54.6 dB | 46.4 dB, ff_cold | extracted | sparam | met |
-| stability (mu) | above 1 | 1.150 | 1.118, ff_cold | extracted | stability, 39 s | met |
-| mode_switching | at most 2 ns | 2.425 ns | 4.075 ns, ff_cold; 2.275 ns, ss_hot; 2.125 ns, ss_cold | extracted | switching, 15 min | open |
-| supply_ripple | at most -40 dBc | -58.0 dBc | -48.6 dBc, ss_cold | extracted | ripple, 14 s | met |
-| supply_ripple_transient | at most -40 dBc | -55.6 dBc | -55.6 dBc, tt | extracted | ripple_tran, 3.5 min | met |
-| power | at most 100 mW | 54.1 mW | 54.1 mW, tt | extracted | function | met |
-| function_typical | at least 6 dB | 7.13 dB | 7.13 dB, tt | extracted | function, 12 min | met |
+| isolation | at least 25 dB | 59.8 dB | 51.4 dB, ff_cold | extracted | sparam | met |
+| stability (mu) | above 1 | 1.150 | 1.118, ff_cold; the mixed words (one path forward, the other reverse, switches open) 2.12, ff_cold, judged by no row | extracted | stability | met |
+| mode_switching | at most 2 ns | 2.574 ns | 4.224 ns, ff_cold; 2.374 ns, ss_hot; 2.274 ns, ss_cold | extracted | switching | open |
+| supply_ripple | at most -40 dBc | -58.0 dBc | -48.6 dBc, ss_cold | extracted | ripple | met |
+| supply_ripple_transient | at most -40 dBc | -48.8 dBc | -48.8 dBc, tt | extracted | ripple_tran | met |
+| power | at most 100 mW | 54.2 mW | 54.2 mW, tt | extracted | function | met |
+| function_typical | at least 6 dB | 7.13 dB | 7.13 dB, tt | extracted | function | met |
 | function (state errors) | 0 | 0 | 0 at every corner | extracted | function | met |
-| bias_stability | at least 45 deg | 53.7 deg | 53.7 deg, tt | schematic | bias, 2 s | met |
-| model_agreement | at most 0.5 dB | 0.084 dB | 0.443 dB, ff_cold; 0.088 dB, ss_hot; 0.079 dB, ss_cold | model against extracted | model, 61 s | met |
-| logic_bench | 0 | 0 | | RTL with the model | logic, 48 s | met |
+| bias_stability | at least 45 deg | 61.2 deg | 56.4 deg, ff_cold | schematic | bias | met |
+| model_agreement | at most 0.5 dB | 0.042 dB | 0.241 dB, ff_cold; 0.091 dB, ss_hot; 0.083 dB, ss_cold | model against extracted | model | met |
+| logic_bench | 0 | 0 | | RTL with the model | logic | met |
 | logic_reset | 0 | 0 | | RTL | logic | met |
-| flow_violations | 0 | 0 | | routed sequencer | flow, 80 s | met |
+| flow_violations | 0 | 0 | | routed sequencer | flow | met |
 | flow_setup_slack | at least 0 ns | | 2.264 ns, slow Liberty corner | routed sequencer | flow | met |
 | flow_hold_slack | at least 0 ns | | 0.114 ns, fast Liberty corner | routed sequencer | flow | met |
-| return_loss (stretch) | at least 8 dB | 15.9 dB | 14.3 dB, ss_hot | extracted | sparam | met |
-| detector_slope (stretch) | at least 10 mV/dB | 30.9 mV/dB | 17.6 mV/dB, ss_hot | schematic | detector, 59 s | met |
-| feed_impedance | at least 100 ohm | 124 ohm | 121 ohm, ff_cold | schematic | feed, under 1 s | met |
+| return_loss (stretch) | at least 8 dB | 16.2 dB | 14.3 dB, ss_hot | extracted | sparam | met |
+| detector_slope (stretch) | at least 10 mV/dB | 30.9 mV/dB | 17.6 mV/dB, ss_hot | schematic | detector | met |
+| feed_impedance | at least 100 ohm | 124 ohm | 121 ohm, ff_cold | schematic | feed | met |
 | feed_drop | at most 0.3 V | 0.25 V | 0.25 V, ss_hot | schematic | feed | met |
-| tap_balance | at most 15 % | 7.7 % | 11.6 %, ff_cold | extracted | core, 1 s | met |
+| tap_balance | at most 15 % | 7.7 % | 11.6 %, ff_cold | extracted | core | met |
 | section_current | 2.7 to 5.5 mA | 4.01 mA | 2.97 mA, ss_cold; 4.18 mA, ss_hot | extracted load | bias | met |
-| bias_ready | at most 50 ns | 31.4 ns | 41.5 ns, ss_cold | extracted load | startup, 37 s | met |
-| supply_ripple_transient_corners | at most -40 dBc | -55.6 dBc | -53.2 dBc, ss_cold | extracted | ripple_tran | met |
-| detector_trip (30 samples at tt) | 0 | | 0 in every sample | schematic | detector_trip, 30 x 30 to 50 s | met |
+| bias_ready | at most 50 ns | 32.4 ns | 42.7 ns, ss_cold | extracted load | startup | met |
+| supply_ripple_transient_corners | at most -40 dBc | -48.8 dBc | -47.2 dBc, ss_cold | extracted | ripple_tran | met |
+| detector_trip (30 samples at tt) | 0 | | 0 in every sample | schematic | detector_trip | met |
 | detector_trip_corners | 0 | 0 | 0 | schematic | detector_trip | met |
 | detector_trip_hot (30 samples at ss_hot) | 0 | | 0 in every sample | schematic | detector_trip | met |
 | detector_trip_level | -25 to -17 dBm | -21.6 dBm | -19.5 dBm, ss_hot; -23.9 dBm, ff_cold | schematic | detector_trip | met |
 | detector_vce | at most 1.6 V | 1.41 V | 1.58 V, ff_cold | schematic | detector_trip | met |
-| driver_base_delay | at most 0.9 ns | 1.37 ns | 2.01 ns, ss_hot | extracted load | driver, 50 s | open |
+| driver_base_delay | at most 0.9 ns | 1.37 ns | 2.01 ns, ss_hot | extracted load | driver | open |
 | driver_switch_delay | at most 0.4 ns | 1.17 ns | 1.67 ns, ss_hot | extracted load | driver | open |
+| driver_overlap | 0 ns | 0 | 0 at every corner | extracted load | driver | met |
+| vcas_sag | at most 30 mV | 47.8 mV | 53.5 mV, ff_cold | extracted load | driver | open |
+| section_turn_on | at most 0.5 ns | 1.27 ns | 1.41 ns, ss_cold | extracted | section_step | open |
+| bias_excursion | at most 4 mV | 6.42 mV | 8.19 mV, ff_cold | extracted | switching | open |
 
 The drawn cells have configurations of their own (kind analog), run by `make
 layout-signoff` in CI:
@@ -170,27 +173,40 @@ and each was caught in the run above.
 
 ## Run time
 
-The transient benches are budgeted by their simulated length: function 235 ns (its states
-start 50 ns after power-up), switching 406 ns (first change at 60 ns, then every 30 ns),
-ripple_tran 100 ns, startup 200 ns, detector_trip 104 ns, the model's detector block 114 ns,
-with a 5 ps largest step in the RF ones. `.ci/run` ends by printing the run time of every
-bench run, summed by bench (`tools/run_time.py`). Each run is one thread, so its time from
-its first file to its last is about its CPU time, and the sum came to 197.4 minutes against
-the 196.7 CPU minutes that `time` gave for the whole of `.ci/run`. By bench: switching 62.7,
-function 49.3, detector_trip 39.4, ripple_tran 13.9, model 5.3, imbalance 4.6, sparam 4.3
-(1.6 of it the new fault), detector 4.3, driver 3.5, stability 3.3, startup 2.9, logic 1.5
-(0.7 of it the logic fault), flow 1.3, the rest under 1 each.
+`.ci/run` ends by printing the run time of every bench run, summed by bench
+(`tools/run_time.py`). Each run is one thread, so its time from its first file to its last
+is about its CPU time. The run of 07516ed above was made side by side with a clean clone of
+03a517c on the same 8 cores, so two runs shared each core and every time is about twice a
+lone run's. Each bench's budget below is a lone run's share of the sign-off on this machine,
+about half of its side-by-side time, and a bench that outgrows its budget is looked at
+before it is merged.
 
-The model, logic and flow benches and their two faults add 9.7 of the 197.4 minutes, 5.2 %
-of the other 187.7. A run of commit 03a517c made after that one, not at the same time,
-summed to 164.0 minutes, so the benches that both commits share ran 14 % slower in the
-first run, which is the machine's pace and not the new benches. Side by side, the two
-commits were then run together on this machine (`.ci/run` on clean clones of 5c0e288 and
-03a517c, both green, 52 and 50 minutes of wall time with 16 runs on 8 cores). CPU time from
-`time`: 205.8 minutes against 195.5, so the new benches add 5.3 %, within the tenth allowed.
-Summed bench run time, which doubles when two runs share a core: 402.6 against 391.2 minutes
-(2.9 %), with switching 130.3 against 130.5 and function 103.3 against 101.0. On a machine with
-2 cores the whole run would take about 100 minutes, inside CI's 120 but over the aim of 30.
+| bench | runs | simulated, each | side by side, min | budget alone, min |
+|---|---|---|---|---|
+| switching | 4 corners | 526 ns: first change at 60 ns, 16 changes held 30 ns | 154.3 | 80 |
+| function | 4 corners | 235 ns | 96.6 | 50 |
+| detector_trip | 64 (30 samples at tt and at ss_hot, 4 corners) | 104 ns | 48.0 | 25 |
+| ripple_tran | 4 corners | 100 ns | 28.7 | 15 |
+| model | 4 corners | block runs, the model, whole circuit at 10 GHz | 9.4 | 5 |
+| imbalance | 30 samples | S-parameters | 8.3 | 5 |
+| detector | 4 corners | | 7.8 | 4 |
+| stability | 4 corners | S-parameters, 9 words, 2 inductor models | 6.9 | 4 |
+| sparam | 4 corners and a fault | S-parameters | 6.7 | 4 |
+| driver, startup, flow, logic, ripple, section_step, bias, core, feed | | | 13.9 | 8 |
+| sum | | | 380.7 | 200 |
+
+`time` gave 211 CPU minutes for the whole of `.ci/run` (49 minutes of wall time). The
+aim of this redesign, 60 % of the run of 03a517c side by side, is not met. That clone's
+run is no fair measure either, because one of its KLayouts failed to load the kit's PCell
+library and left a resistor out of its `sw_pair` (design failures), so its figures and run
+times were those of a broken switch: 339.6 summed minutes and 171 CPU minutes. Against the
+earlier side-by-side run of 03a517c (391.2 summed minutes beside 5c0e288) and its lone run
+(164.0), today's sign-off costs 97 % and about 115 % (an estimate from half of the side-by-side
+figure). The states stay 30 ns, because a 12 ns hold moved the settle times by up to 1.7 ns
+while vcas still recovers (N4), and a merged bias load in the detector benches drew 1 to 5 %
+more current, so neither lever was taken. Switching is longer than before because it runs
+four more changes, the cross-path ones included. On a machine with 2 cores the whole run
+would take about 110 minutes, inside CI's 120 but with little to spare.
 
 ## Layout
 
@@ -253,7 +269,11 @@ flow and `signoff` come with the machine. Outside CI, `make crossings` runs each
 short bench at the corners that cross the specification's ranges, `make model-records`
 writes the model's records, `make datasheet-plots RUN=build/signoff/dinsplit` draws the
 datasheet's curves from a sign-off run (it installs matplotlib into the tests' Python), and
-`make layout-png` draws the layout pictures.
+`make layout-png` draws the layout pictures. The trial decks in `benches/trials/` run
+outside CI with `signoff sim benches/trials.toml BENCH --corner CORNER --out FOLDER`: `probe`
+(the first three mode changes with the inner nodes saved, read by `benches/trials/probe.py`),
+`kick_bias` (the bias block under one supply kick) and `load` (the detector benches' bias
+load against a merged one).
 
 ## Documents
 
