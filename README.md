@@ -175,38 +175,38 @@ and each was caught in the run above.
 
 `.ci/run` ends by printing the run time of every bench run, summed by bench
 (`tools/run_time.py`). Each run is one thread, so its time from its first file to its last
-is about its CPU time. The run of 07516ed above was made side by side with a clean clone of
-03a517c on the same 8 cores, so two runs shared each core and every time is about twice a
-lone run's. Each bench's budget below is a lone run's share of the sign-off on this machine,
-about half of its side-by-side time, and a bench that outgrows its budget is looked at
-before it is merged.
+is about its CPU time. Two runs give the figures below: a lone clean-clone run of 687662a
+(26 minutes of wall time on 8 cores, 193 CPU minutes from `time`, SIGNOFF OPEN with every
+figure as in the results above), and the results' run of 07516ed, made side by side with a
+clean clone of 03a517c, where two runs shared each core and every time is about twice a lone
+run's. Each bench's budget is about a tenth above its lone run, and a bench that outgrows its
+budget is looked at before it is merged.
 
-| bench | runs | simulated, each | side by side, min | budget alone, min |
-|---|---|---|---|---|
-| switching | 4 corners | 526 ns: first change at 60 ns, 16 changes held 30 ns | 154.3 | 80 |
-| function | 4 corners | 235 ns | 96.6 | 50 |
-| detector_trip | 64 (30 samples at tt and at ss_hot, 4 corners) | 104 ns | 48.0 | 25 |
-| ripple_tran | 4 corners | 100 ns | 28.7 | 15 |
-| model | 4 corners | block runs, the model, whole circuit at 10 GHz | 9.4 | 5 |
-| imbalance | 30 samples | S-parameters | 8.3 | 5 |
-| detector | 4 corners | | 7.8 | 4 |
-| stability | 4 corners | S-parameters, 9 words, 2 inductor models | 6.9 | 4 |
-| sparam | 4 corners and a fault | S-parameters | 6.7 | 4 |
-| driver, startup, flow, logic, ripple, section_step, bias, core, feed | | | 13.9 | 8 |
-| sum | | | 380.7 | 200 |
+| bench | runs | simulated, each | alone, min | side by side, min | budget, min |
+|---|---|---|---|---|---|
+| switching | 4 corners | 526 ns: first change at 60 ns, 16 changes held 30 ns | 69.4 | 154.3 | 75 |
+| function | 4 corners | 235 ns | 43.1 | 96.6 | 48 |
+| detector_trip | 64 (30 samples at tt and at ss_hot, 4 corners) | 104 ns | 38.0 | 48.0 | 42 |
+| ripple_tran | 4 corners | 100 ns | 12.4 | 28.7 | 14 |
+| model | 4 corners | block runs, the model, whole circuit at 10 GHz | 4.7 | 9.4 | 5 |
+| sparam | 4 corners and a fault | S-parameters | 4.3 | 6.7 | 5 |
+| imbalance | 30 samples | S-parameters | 4.3 | 8.3 | 5 |
+| detector | 4 corners | | 3.7 | 7.8 | 4 |
+| stability | 4 corners | S-parameters, 9 words, 2 inductor models | 3.0 | 6.9 | 4 |
+| driver, startup, logic, flow, section_step, ripple, bias, core, feed | | | 10.5 | 13.9 | 12 |
+| sum | | | 193.7 | 380.7 | 214 |
 
-`time` gave 211 CPU minutes for the whole of `.ci/run` (49 minutes of wall time). The
-aim of this redesign, 60 % of the run of 03a517c side by side, is not met. That clone's
-run is no fair measure either, because one of its KLayouts failed to load the kit's PCell
-library and left a resistor out of its `sw_pair` (design failures), so its figures and run
-times were those of a broken switch: 339.6 summed minutes and 171 CPU minutes. Against the
-earlier side-by-side run of 03a517c (391.2 summed minutes beside 5c0e288) and its lone run
-(164.0), today's sign-off costs 97 % and about 115 % (an estimate from half of the side-by-side
-figure). The states stay 30 ns, because a 12 ns hold moved the settle times by up to 1.7 ns
-while vcas still recovers (N4), and a merged bias load in the detector benches drew 1 to 5 %
-more current, so neither lever was taken. Switching is longer than before because it runs
-four more changes, the cross-path ones included. On a machine with 2 cores the whole run
-would take about 110 minutes, inside CI's 120 but with little to spare.
+The aim of this redesign, 60 % of the run of 03a517c side by side, is not met. The clone of
+03a517c run beside 07516ed is no fair measure, because one of its KLayouts failed to load
+the kit's PCell library and left a resistor out of its `sw_pair` (design failures), so its
+figures and times were those of a broken switch: 339.6 summed minutes and 171 CPU minutes.
+Against the earlier side-by-side run of 03a517c (391.2 summed minutes beside 5c0e288) today's
+sign-off costs 97 %, and against its lone run (164.0) 118 %. The states stay 30 ns, because a
+12 ns hold moved the settle times by up to 1.7 ns while vcas still recovers (N4), and a
+merged bias load in the detector benches drew 1 to 5 % more current, so neither lever was
+taken. Switching is longer than before because it runs four more changes, the cross-path
+ones included. On a machine with 2 cores the whole run would take about 100 minutes, inside
+CI's 120 but with little to spare.
 
 ## Layout
 
