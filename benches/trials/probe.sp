@@ -1,10 +1,11 @@
 dinsplit switching probe: the first three changes of the switching bench with the inner nodes saved
 * A trial deck outside CI (benches/trials.toml). kick=0 drops the logic's supply
 * kick; move_b=0 holds path B's controls at CMB_DUAL through the third edge, so
-* CMB_DUAL to CMB_P2 changes nothing but the kick. Changes: OFF to DIV_DUAL,
+* CMB_DUAL to CMB_P2 changes nothing but the kick. kick_rail=0 or kick_logic=0
+* drops the kick on vdd or on vddl alone. Changes: OFF to DIV_DUAL,
 * DIV_DUAL to CMB_DUAL, CMB_DUAL to CMB_P2, each held 30 ns.
 .include spice/dinsplit.spice
-.param kick=1 move_b=1
+.param kick=1 move_b=1 kick_rail=1 kick_logic=1
 
 vsupply vdd_source 0 pwl(0 0 3n 0 4n {vdd})
 rpackage vdd_source vdd_package 0.5
@@ -17,13 +18,13 @@ rpackage_ground ground_package 0 0.5
 iref vdd iref pwl(0 0 3n 0 4n 100u)
 
 .param edge_1=60n edge_2=90n edge_3=120n stop=151n
-.param kick_a={20m*kick}
-ikick vdd vss pwl(0 0 {edge_1} 0 {edge_1+0.1n} {kick_a} {edge_1+1n} {kick_a} {edge_1+1.1n} 0 {edge_2} 0
-+ {edge_2+0.1n} {kick_a} {edge_2+1n} {kick_a} {edge_2+1.1n} 0 {edge_3} 0 {edge_3+0.1n} {kick_a}
-+ {edge_3+1n} {kick_a} {edge_3+1.1n} 0)
-ikick_logic vddl vss pwl(0 0 {edge_1} 0 {edge_1+0.1n} {kick_a} {edge_1+1n} {kick_a} {edge_1+1.1n} 0
-+ {edge_2} 0 {edge_2+0.1n} {kick_a} {edge_2+1n} {kick_a} {edge_2+1.1n} 0 {edge_3} 0 {edge_3+0.1n}
-+ {kick_a} {edge_3+1n} {kick_a} {edge_3+1.1n} 0)
+.param kick_a={20m*kick} kick_v={kick_a*kick_rail} kick_l={kick_a*kick_logic}
+ikick vdd vss pwl(0 0 {edge_1} 0 {edge_1+0.1n} {kick_v} {edge_1+1n} {kick_v} {edge_1+1.1n} 0 {edge_2} 0
++ {edge_2+0.1n} {kick_v} {edge_2+1n} {kick_v} {edge_2+1.1n} 0 {edge_3} 0 {edge_3+0.1n} {kick_v}
++ {edge_3+1n} {kick_v} {edge_3+1.1n} 0)
+ikick_logic vddl vss pwl(0 0 {edge_1} 0 {edge_1+0.1n} {kick_l} {edge_1+1n} {kick_l} {edge_1+1.1n} 0
++ {edge_2} 0 {edge_2+0.1n} {kick_l} {edge_2+1n} {kick_l} {edge_2+1.1n} 0 {edge_3} 0 {edge_3+0.1n}
++ {kick_l} {edge_3+1n} {kick_l} {edge_3+1.1n} 0)
 
 * OFF, DIV_DUAL, CMB_DUAL, CMB_P2 (or CMB_DUAL held)
 .param rb_last={vddl*(1-move_b)}
