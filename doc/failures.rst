@@ -472,6 +472,64 @@ Driver delay set by its thick-oxide stages
    ``vcas_sag`` stays open. The way on is a logic path in thin oxide ahead of one level
    shift per output.
 
+Drivers rebuilt around one self-timed level shift per output
+   Each output now has a set node and a reset node, each pulled down through thin-oxide
+   feet under a cascode at vddl and held up by a weak keeper. A NAND pair on vdd latches
+   the result, and each pull-down is enabled only until the latch has flipped, so both
+   edges of every output start from a falling node and nothing flows when static. The
+   request (this input high, the other low) sits in the feet. The gate of each output
+   PMOS is a NAND of the latch, the reset node and the other output's gate, so neither
+   output turns on while the other's gate is low, also with vddl absent. Figures are
+   base and switch delay from ``driver`` at ss_hot. Attempts 1 to 6 and 8 ran a copy of
+   the deck with its supplies held from the start, which matched the bench within
+   0.01 ns at ss_hot.
+
+   1. Request NAND and inverter on vddl ahead of the feet, the gate NAND sensing the
+      other output through an inverter: 2.15 and 2.05 ns. Each thin-oxide gate took
+      0.1 ns at vddl, and the set node fell in 0.3 ns through a 40 um cascode.
+   2. The request folded into two feet in series, the other side's gate as the
+      interlock: 1.88 and 1.21 ns. Kept.
+   3. The other output as a series PMOS in the latch's pull-up, and an NMOS follower
+      from vdd on the output driven by the latch: 2.04 and 1.22 ns. The series PMOS
+      slowed the latch, and the follower barely conducted before the gate fell. Not kept.
+   4. A separate NAND for the output NMOS gate: 2.10 and 1.33 ns, because its inputs
+      loaded the reset node. Not kept.
+   5. Attempt 2 with 160 um cascodes, 24 um feet and 48 um enables: 1.79 and 1.30 ns. Kept.
+   6. Inputs buffered from a 2 um first stage: 1.66 and 1.14 ns. With 60 um of feet and
+      inverters on it, the bench's ``sg13g2_buf_2`` had taken 0.25 ns to reach half of
+      vddl and 0.6 ns to reach 0.9 V. Kept.
+   7. The output PMOS at 200 um: 1.67 and 1.14 ns at ss_hot, 1.11 and 0.76 ns at tt, but
+      vcas sagged 49.9 mV at tt against 47.8 mV before. The output stays at 160 um.
+   8. An NMOS follower from vdd, driven by an inverter of the gate: vcas sag 42.6 against
+      43.1 mV and 0.02 ns slower. Not kept.
+
+   The committed drivers give, from the bench with the extracted core:
+
+   ========  ==========  ============  =======  ========
+   corner    base (ns)   switch (ns)   overlap  vcas sag
+   ========  ==========  ============  =======  ========
+   tt        1.128       0.759         0        47.2 mV
+   ss_cold   1.465       1.011         0        41.3 mV
+   ss_hot    1.696       1.139         0        43.2 mV
+   ff_cold   0.777       0.520         0        52.9 mV
+   ========  ==========  ============  =======  ========
+
+   Before, the same bench gave 1.37, 1.72, 2.01 and 0.96 ns for the base, 1.17, 1.33,
+   1.67 and 0.82 ns for the switch and 47.8 and 53.5 mV of sag at tt and ff_cold (43.8 mV
+   at ss_hot). Static current stays at leakage: at tt the two cells draw 2 to 3 nA from
+   vdd and 6 to 8 nA from vddl in each state, against 2 to 5 nA and 1 to 2 nA before.
+
+   At ss_hot a direction change spends 0.6 ns from the input edge to the reset node's
+   half swing (0.3 ns of it in the input buffers), 0.28 ns to the old gate's half swing,
+   0.14 ns to the new gate's, and 0.64 ns from there to 90 % at the base. The cascode at
+   vddl limits every level-shift edge, since 160 um pass at most 3.7 mA at ss_hot. In a
+   DC run with the cascode gate on a diode above vddl (1.8 to 1.9 V), 80 um passed
+   8.8 mA at ss_hot, but the thin-oxide foot's drain floated to 1.44 V there (1.08 V
+   rail). A bleeder of 1 to 3 uA on each enabled stack held it within 30 mV below vddl
+   at every corner, and the bias node would charge from under a microampere. The first
+   transient with this bias did not switch, and it was not pursued. Rows
+   ``driver_base_delay`` and ``driver_switch_delay`` stay open.
+
 vbce moved by the kick through the feed-forward capacitor
    A bias trial (``benches/trials/kick_bias.sp``: the bias block, four section loads,
    the vdd package and decoupling, one kick) showed the kick and the sections' current
