@@ -502,24 +502,26 @@ Drivers rebuilt around one self-timed level shift per output
       vcas sagged 49.9 mV at tt against 47.8 mV before. The output stays at 160 um.
    8. An NMOS follower from vdd, driven by an inverter of the gate: vcas sag 42.6 against
       43.1 mV and 0.02 ns slower. Not kept.
+   9. The feet that act on a falling input taken from the first input inverter (6 um)
+      instead of a third: 1.66 and 1.12 ns, the turn-off edges 0.08 ns faster. Kept.
 
    The committed drivers give, from the bench with the extracted core:
 
    ========  ==========  ============  =======  ========
    corner    base (ns)   switch (ns)   overlap  vcas sag
    ========  ==========  ============  =======  ========
-   tt        1.128       0.759         0        47.2 mV
-   ss_cold   1.465       1.011         0        41.3 mV
-   ss_hot    1.696       1.139         0        43.2 mV
-   ff_cold   0.777       0.520         0        52.9 mV
+   tt        1.106       0.737         0        47.2 mV
+   ss_cold   1.423       0.968         0        41.3 mV
+   ss_hot    1.656       1.118         0        43.2 mV
+   ff_cold   0.762       0.505         0        52.9 mV
    ========  ==========  ============  =======  ========
 
    Before, the same bench gave 1.37, 1.72, 2.01 and 0.96 ns for the base, 1.17, 1.33,
    1.67 and 0.82 ns for the switch and 47.8 and 53.5 mV of sag at tt and ff_cold (43.8 mV
    at ss_hot). Static current stays at leakage: at tt the two cells draw 2 to 3 nA from
-   vdd and 6 to 8 nA from vddl in each state, against 2 to 5 nA and 1 to 2 nA before.
+   vdd and 5 to 7 nA from vddl in each state, against 2 to 5 nA and 1 to 2 nA before.
 
-   At ss_hot a direction change spends 0.6 ns from the input edge to the reset node's
+   In attempt 6 a direction change at ss_hot spent 0.6 ns from the input edge to the reset node's
    half swing (0.3 ns of it in the input buffers), 0.28 ns to the old gate's half swing,
    0.14 ns to the new gate's, and 0.64 ns from there to 90 % at the base. The cascode at
    vddl limits every level-shift edge, since 160 um pass at most 3.7 mA at ss_hot. In a
