@@ -494,7 +494,8 @@ Drivers rebuilt around one self-timed level shift per output
       slowed the latch, and the follower barely conducted before the gate fell. Not kept.
    4. A separate NAND for the output NMOS gate: 2.10 and 1.33 ns, because its inputs
       loaded the reset node. Not kept.
-   5. Attempt 2 with 160 um cascodes, 24 um feet and 48 um enables: 1.79 and 1.30 ns. Kept.
+   5. Attempt 2 with 160 um cascodes, 24 um feet and 48 um enables: 1.79 and 1.30 ns.
+      Kept.
    6. Inputs buffered from a 2 um first stage: 1.66 and 1.14 ns. With 60 um of feet and
       inverters on it, the bench's ``sg13g2_buf_2`` had taken 0.25 ns to reach half of
       vddl and 0.6 ns to reach 0.9 V. Kept.
@@ -520,17 +521,22 @@ Drivers rebuilt around one self-timed level shift per output
    1.67 and 0.82 ns for the switch and 47.8 and 53.5 mV of sag at tt and ff_cold (43.8 mV
    at ss_hot). Static current stays at leakage: at tt the two cells draw 2 to 3 nA from
    vdd and 5 to 7 nA from vddl in each state, against 2 to 5 nA and 1 to 2 nA before.
+   In the whole circuit at tt (``switching``) the worst change, OFF to DIV_DUAL, settles
+   in 2.524 ns against 2.574 ns, and the other fifteen in 1.72 to 1.97 ns. vbce moves
+   6.61 mV after that change, against 6.42 mV in the last clean-clone run. ``function``
+   at tt has no state errors, with 7.11 dB and 54.2 mW. The thin-oxide feet's drains
+   stay below 1.31 V at ff_cold, where vddl is 1.32 V.
 
-   In attempt 6 a direction change at ss_hot spent 0.6 ns from the input edge to the reset node's
-   half swing (0.3 ns of it in the input buffers), 0.28 ns to the old gate's half swing,
-   0.14 ns to the new gate's, and 0.64 ns from there to 90 % at the base. The cascode at
-   vddl limits every level-shift edge, since 160 um pass at most 3.7 mA at ss_hot. In a
-   DC run with the cascode gate on a diode above vddl (1.8 to 1.9 V), 80 um passed
-   8.8 mA at ss_hot, but the thin-oxide foot's drain floated to 1.44 V there (1.08 V
-   rail). A bleeder of 1 to 3 uA on each enabled stack held it within 30 mV below vddl
-   at every corner, and the bias node would charge from under a microampere. The first
-   transient with this bias did not switch, and it was not pursued. Rows
-   ``driver_base_delay`` and ``driver_switch_delay`` stay open.
+   In attempt 6 a direction change at ss_hot spent 0.6 ns from the input edge to the
+   reset node's half swing (0.3 ns of it in the input buffers), 0.28 ns to the old
+   gate's half swing, 0.14 ns to the new gate's, and 0.64 ns from there to 90 % at the
+   base. The cascode at vddl limits every level-shift edge, since 160 um pass at most
+   3.7 mA at ss_hot. In a DC run with the cascode gate on a diode above vddl
+   (1.8 to 1.9 V), 80 um passed 8.8 mA at ss_hot, but the thin-oxide foot's drain
+   floated to 1.44 V there (1.08 V rail). A bleeder of 1 to 3 uA on each enabled stack
+   held it within 30 mV below vddl at every corner, and the bias node would charge from
+   under a microampere. The first transient with this bias did not switch, and it was
+   not pursued. Rows ``driver_base_delay`` and ``driver_switch_delay`` stay open.
 
 vbce moved by the kick through the feed-forward capacitor
    A bias trial (``benches/trials/kick_bias.sp``: the bias block, four section loads,
