@@ -134,6 +134,26 @@ meas tran vcas_before find v(vcas) at=119.9n
 meas tran vcas_least min v(vcas) from=120n to=139n
 let vcas_sag_v = vcas_before - vcas_least
 
+* Recovery of vcas: after each edge, the last moment within that state at which vcas lies
+* more than 5 mV from its level before the first edge, counted from the edge. A state that
+* ends outside the band gives its full 19.9 ns.
+let vcas_recovery_ns = 0
+foreach edge 120 140 160 180 200 220
+  let start = $edge * 1n
+  let outside = (abs(v(vcas) - vcas_before) gt 5m) * (time ge start) * (time lt start + 19.9n)
+  let last_outside = vecmax(outside * time)
+  let recovery = 0
+  if last_outside gt 0
+    let recovery = (last_outside - start) * 1e9
+  end
+  let lowest = vecmin(v(vcas) + 10 * (1 - (time ge start) * (time lt start + 19.9n)))
+  let fall_mv = (vcas_before - lowest) * 1e3
+  echo "vcas after the edge at $edge ns: $&fall_mv mV below its level, back within 5 mV after $&recovery ns"
+  if recovery gt vcas_recovery_ns
+    let vcas_recovery_ns = recovery
+  end
+end
+
 * Overlap of the two directions of section 2: the time over all edges during which both
 * cascodes carry more than 5 % of the active current, read from the line resistors. The
 * power-up before 119 ns is left out.
@@ -156,6 +176,6 @@ let both_on_time = integ(both_on)
 let overlap_ns = both_on_time[length(both_on_time) - 1] * 1e9
 let base_delay_ns = base_worst
 let switch_delay_ns = switch_worst
-print base_delay_ns switch_delay_ns vcas_sag_v overlap_ns
+print base_delay_ns switch_delay_ns vcas_sag_v vcas_recovery_ns overlap_ns
 .endc
 .end

@@ -47,8 +47,8 @@ row says otherwise.
    * - R5
      - A 1.8 V cascode rail can't be buffered at 2.375 V
      - blocks switching
-     - vcas is regulated at vdd - 0.4 V by an sg13_hv_pmos pass loop, now with 64 pF
-       (L2 below); 2.13 V at tt and 1.96 V at ss_cold. At tt every active CE has 1.25 V of Vce and every
+     - vcas is regulated at vdd - 0.4 V by an sg13_hv_pmos pass loop, now with 128 pF
+       and a class-AB boost beside the pass device (L2 and N4 below); 2.13 V at tt and 1.96 V at ss_cold. At tt every active CE has 1.25 V of Vce and every
        active cascode 1.11 to 1.12 V, or 0.99 V on the common line in CMB_DUAL with its
        16 mA; an idle CE sits saturated at 6 mV and an off cascode holds the line's
        2.49 V with its base at 0 V, under the model's 5.1 V base-collector limit. In

@@ -537,3 +537,47 @@ A device missing from a drawn cell with no error
    ``sw_pair``. LVS failed and the whole circuit lost 29 dB of gain. The layout rule now
    checks each device's file, makes a missing one a second time, and stops if it is still
    missing.
+
+vcas sag and its recovery (attempts 1 to 8)
+   Two sections' cascode bases take 3.1 pC from vcas (3.4 pC at ff_cold) within about
+   1 ns of an edge, far faster than the vcas loop, so the reservoir alone sets the fall.
+   Figures are from ``driver`` (schematic bias and drivers, extracted sections); the
+   recovery is the time after an edge until vcas stays within 5 mV of its level before
+   the first edge, and the state ends 19.9 ns after the edge.
+
+   1. A class-AB PMOS (MBOOST, 200 um) from vdd beside MPASS, its gate on a
+      resistor-loaded npn pair that compares vcas with a 20 kohm, 10 pF copy of itself,
+      64 pF reservoir: 47.4 mV at tt. The fall is over within 0.5 ns, and the gate
+      behind 5 kohm only starts to move after it.
+   2. The reservoir's lower plate driven by an npn follower from a fast pair, so that
+      the plate rises while vcas falls (64 pF): 91 mV at tt. The plate was lifted with
+      vcas at power-up, and its 150 uA sink needed about 200 ns to bring it back, so the
+      follower was still cut off at the first edge.
+   3. As 2, with MPASS's loop holding the plate at the follower's resting level and the
+      fast pair holding vcas against a fixed target: at power-up the lifted plate made
+      MPASS drive vcas to 2.4 V, and the two loops then oscillated.
+   4. 128 pF reservoir and the PMOS of attempt 1 (400 um) against a 5 kohm, 2 pF copy of
+      vcas, 100 uA at rest: 17.6 to 23.7 mV at tt and back within 7.5 to 13 ns. Its rest
+      current, set by a resistor's drop against the PMOS threshold, ran from 3 uA at
+      ss_cold to 280 uA at ss_hot, where MPASS was left with 34 uA. Not kept.
+   5. The PMOS gate driven by a PMOS follower from a pair on the divided sense node:
+      while the filtered target lagged at power-up, the pair saturated, its base
+      clamped sense, and the vcas loop drove vcas to 2.42 V. Not kept.
+   6. 128 pF and the PMOS resting at a replica's level through 30 kohm, its gate driven
+      through 1 pF from a pair that compares vcas with a fixed target from vdd (kept,
+      below).
+   7. As 6 with an 800 um PMOS and 2 pF coupling, or with 10 kohm to the replica: no
+      better at tt (24 to 26 mV, recovery 17 to 19.9 ns).
+   8. As 6 with a PMOS current source taking the pair's standing current and the gate's
+      resistor to the replica: 24, 32 and 33 mV at tt, and the rest current ran from
+      5 to 125 uA over the corners. Not kept.
+
+   With attempt 6 the first fall is 23.9 mV at tt, 26.8 at ff_cold, 21.2 at ss_hot and
+   20.7 at ss_cold, and no later edge falls further than 27 mV, against 47.8 and
+   53.5 mV before. The base delay did not move (1.372 ns tt, 2.014 ss_hot). Recovery
+   takes 19.6 ns at tt, 13.3 at ff_cold, 13.2 at ss_cold, and at ss_hot vcas is still
+   more than 5 mV low when the state ends. The boost gives only 0.1 to 0.2 mA at a
+   20 mV fall, because its PMOS has 0.3 V between vdd and vcas and needs 0.2 to 0.3 V
+   more on its gate for a milliampere, while a resistor-loaded pair moves the gate only
+   7 mV per mV, and the vcas loop now crosses over at 1.7 to 2.6 MHz. A fast recovery
+   needs a gain of about 30 ahead of the PMOS or a charge source in each driver.
