@@ -294,10 +294,12 @@ changes seen in a trial deck").
    * - N4
      - vcas sags 85 to 110 mV at every base change and recovers in 20 ns
      - risks switching and the run time
-     - open. A 128 pF reservoir halved the sag but slowed the changes at tt and stopped
-       the ff_cold run, so 64 pF stays. The tail still sets each final amplitude, so the
-       states stay 30 ns. Row ``vcas_sag`` in ``signoff/pending``
-     - ``driver`` (``vcas_sag_v``), ``switching``
+     - partly done. A 128 pF reservoir and a class-AB boost beside the pass device hold
+       the fall to 20.7 to 26.8 mV over the corners, and the ff_cold ``switching`` run
+       settles in 4.124 ns with 8.06 mV of excursion and runs to its end. vcas still
+       takes 13 to 20 ns to come back within 5 mV (``vcas_recovery_ns``), so the states
+       stay 30 ns
+     - ``driver`` (``vcas_sag_v``, ``vcas_recovery_ns``), ``switching``
    * - N5
      - One path forward and the other reverse closes a loop through the supply package
        (mu -18.8 at 1 GHz at ff_cold for that word, which no mode uses)

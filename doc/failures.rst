@@ -538,7 +538,7 @@ A device missing from a drawn cell with no error
    checks each device's file, makes a missing one a second time, and stops if it is still
    missing.
 
-vcas sag and its recovery (attempts 1 to 8)
+vcas sag and its recovery (attempts 1 to 9)
    Two sections' cascode bases take 3.1 pC from vcas (3.4 pC at ff_cold) within about
    1 ns of an edge, far faster than the vcas loop, so the reservoir alone sets the fall.
    Figures are from ``driver`` (schematic bias and drivers, extracted sections); the
@@ -571,13 +571,23 @@ vcas sag and its recovery (attempts 1 to 8)
    8. As 6 with a PMOS current source taking the pair's standing current and the gate's
       resistor to the replica: 24, 32 and 33 mV at tt, and the rest current ran from
       5 to 125 uA over the corners. Not kept.
+   9. As 6 with RY at 7.7 kohm, so drive rests 0.87 V below vdd and moves about 11 mV
+      per mV: back within 5 mV after 15.4 ns at tt, 10.4 at ff_cold, 18.2 at ss_hot and
+      9.0 at ss_cold, with the same first falls. But the fourth charging edge at
+      ff_cold fell 30.1 mV, because the gate was still high from vcas's rise after the
+      edge before, QB2 rests only 0.25 V out of saturation at ss_hot, and the whole
+      circuit was not run with it. Not kept yet.
 
    With attempt 6 the first fall is 23.9 mV at tt, 26.8 at ff_cold, 21.2 at ss_hot and
-   20.7 at ss_cold, and no later edge falls further than 27 mV, against 47.8 and
-   53.5 mV before. The base delay did not move (1.372 ns tt, 2.014 ss_hot). Recovery
-   takes 19.6 ns at tt, 13.3 at ff_cold, 13.2 at ss_cold, and at ss_hot vcas is still
-   more than 5 mV low when the state ends. The boost gives only 0.1 to 0.2 mA at a
-   20 mV fall, because its PMOS has 0.3 V between vdd and vcas and needs 0.2 to 0.3 V
-   more on its gate for a milliampere, while a resistor-loaded pair moves the gate only
-   7 mV per mV, and the vcas loop now crosses over at 1.7 to 2.6 MHz. A fast recovery
-   needs a gain of about 30 ahead of the PMOS or a charge source in each driver.
+   20.7 at ss_cold, and no later edge falls further than 27 mV, against 47.8 and 53.5 mV
+   before. The base delay did not move (1.372 ns tt, 2.014 ss_hot). Recovery takes 19.6
+   ns at tt, 13.3 at ff_cold, 13.2 at ss_cold, and at ss_hot vcas is still more than 5
+   mV low when the state ends. The whole circuit at ff_cold (``switching``) settles in
+   4.124 ns against 4.224 before, with 8.06 mV of bias excursion against 8.19, and runs
+   to its end; the worst change is still the first, OFF to DIV_DUAL. The bias block
+   draws 4.81 mA at tt against 4.45 mA, and vcas comes within 1 % 71 ns after power-up
+   against 44 ns. The boost gives only 0.1 to 0.2 mA at a 20 mV fall, because its PMOS
+   has 0.3 V between vdd and vcas and needs 0.2 to 0.3 V more on its gate for a
+   milliampere, while a resistor-loaded pair moves the gate only 7 mV per mV, and the
+   vcas loop now crosses over at 1.7 to 2.6 MHz. A fast recovery needs a gain of about
+   30 ahead of the PMOS or a charge source in each driver.
