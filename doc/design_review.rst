@@ -47,8 +47,8 @@ row says otherwise.
    * - R5
      - A 1.8 V cascode rail can't be buffered at 2.375 V
      - blocks switching
-     - vcas is regulated at vdd - 0.4 V by an sg13_hv_pmos pass loop, now with 64 pF
-       (L2 below); 2.13 V at tt and 1.96 V at ss_cold. At tt every active CE has 1.25 V of Vce and every
+     - vcas is regulated at vdd - 0.4 V by an sg13_hv_pmos pass loop, now with 128 pF
+       and a class-AB boost beside the pass device (L2 and N4 below); 2.13 V at tt and 1.96 V at ss_cold. At tt every active CE has 1.25 V of Vce and every
        active cascode 1.11 to 1.12 V, or 0.99 V on the common line in CMB_DUAL with its
        16 mA; an idle CE sits saturated at 6 mV and an off cascode holds the line's
        2.49 V with its base at 0 V, under the model's 5.1 V base-collector limit. In
@@ -294,10 +294,12 @@ changes seen in a trial deck").
    * - N4
      - vcas sags 85 to 110 mV at every base change and recovers in 20 ns
      - risks switching and the run time
-     - open. A 128 pF reservoir halved the sag but slowed the changes at tt and stopped
-       the ff_cold run, so 64 pF stays. The tail still sets each final amplitude, so the
-       states stay 30 ns. Row ``vcas_sag`` in ``signoff/pending``
-     - ``driver`` (``vcas_sag_v``), ``switching``
+     - partly done. A 128 pF reservoir and a class-AB boost beside the pass device hold
+       the fall to 20.7 to 26.8 mV over the corners, and the ff_cold ``switching`` run
+       settles in 4.124 ns with 8.06 mV of excursion and runs to its end. vcas still
+       takes 13 to 20 ns to come back within 5 mV (``vcas_recovery_ns``), so the states
+       stay 30 ns
+     - ``driver`` (``vcas_sag_v``, ``vcas_recovery_ns``), ``switching``
    * - N5
      - One path forward and the other reverse closes a loop through the supply package
        (mu -18.8 at 1 GHz at ff_cold for that word, which no mode uses)
