@@ -154,8 +154,35 @@ end
 let both_on = (time gt 119n) * (forward_current gt 0.05 * forward_active) * (reverse_current gt 0.05 * reverse_active)
 let both_on_time = integ(both_on)
 let overlap_ns = both_on_time[length(both_on_time) - 1] * 1e9
+
+* Dead time of the two direction changes: from the old direction's current falling
+* through 5 % to the new one's rising through 5 %. The interlock reads the other
+* output's gate, so this is the margin by which the outputs never conduct together.
+let threshold_f = 0.05 * forward_active
+let threshold_r = 0.05 * reverse_active
+let forward_off = -1
+let reverse_on = -1
+let reverse_off = -1
+let forward_on = -1
+meas tran forward_off when forward_current=$&threshold_f fall=1 from=140n to=159n
+meas tran reverse_on when reverse_current=$&threshold_r rise=1 from=140n to=159n
+meas tran reverse_off when reverse_current=$&threshold_r fall=1 from=160n to=179n
+meas tran forward_on when forward_current=$&threshold_f rise=1 from=160n to=179n
+foreach name forward_off reverse_on reverse_off forward_on
+  let value = $name
+  if value lt 0
+    echo "no 5 % crossing for $name"
+    quit 1
+  end
+end
+let dead_time_ns = (reverse_on - forward_off) * 1e9
+let dead_time_back = (forward_on - reverse_off) * 1e9
+if dead_time_back lt dead_time_ns
+  let dead_time_ns = dead_time_back
+end
+
 let base_delay_ns = base_worst
 let switch_delay_ns = switch_worst
-print base_delay_ns switch_delay_ns vcas_sag_v overlap_ns
+print base_delay_ns switch_delay_ns vcas_sag_v overlap_ns dead_time_ns
 .endc
 .end
