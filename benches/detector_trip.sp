@@ -38,6 +38,7 @@ xload load_out det_hi vddl 0 sg13g2_buf_1
 
 * KLU lost the operating point of this deck in some corners and mismatch
 * samples (NaN on an HBT thermal node), so the deck names the Sparse solver.
+* KLU ran no faster here, because the devices take most of the time.
 .option method=gear sparse
 
 .control

@@ -63,6 +63,8 @@ ctester_n det_n vss 10p
 
 * The trapezoidal rule with KLU runs 2.4 times as fast as Gear with Sparse here and
 * damps the carrier less. A 6.25 ps largest step stopped it at an idle CE, so it stays 5 ps.
+* ngspice lowers trtol to 1 for the logic's XSPICE devices. set xtrtol=7 ran 37 % faster
+* but moved the gain 0.024 dB, so the steps stay as short as that makes them.
 .option method=trap rshunt=1e9 klu
 .control
 set num_threads=1

@@ -537,3 +537,32 @@ A device missing from a drawn cell with no error
    ``sw_pair``. LVS failed and the whole circuit lost 29 dB of gain. The layout rule now
    checks each device's file, makes a missing one a second time, and stops if it is still
    missing.
+
+Solver settings tried for the sign-off's run time
+   Every trial below ran at tt beside the other work on the machine, so its CPU
+   seconds come from ngspice's own count and its minutes from the run folder. In
+   ``switching``, ``detector_trip`` and ``ripple_tran`` the 5 ps largest step sets
+   nearly every step (105,573 points in 526 ns of ``switching``), each point takes 3.2
+   to 3.9 Newton iterations, and 75 to 80 % of the time goes to the devices' equations,
+   so the linear solver and the saved vectors hardly count. No setting was kept.
+
+   1. ``switching`` with reltol=2e-3, and with a 6.25 ps largest step, each stopped
+      at 91.6 ns with "timestep too small" at an idle CE of a core (181 ns trial runs).
+      A 10 ps step stopped at 151.5 ns in the bias block.
+   2. ``detector_trip`` with KLU in place of Sparse took 38.9 against 39.2 s with the
+      same figures. The trapezoidal rule took 37.1 s and moved the trip level from
+      -21.569 to -21.717 dBm. A 6.25 ps step gave -21.451 dBm and a 10 ps step
+      -20.904 dBm (28.6 s). abstol=1e-10 saved 4 % of the iterations and moved
+      margin_high_mv from 55.825 to 55.868.
+   3. One ``section_load`` in the detector benches with F sources drawing three
+      times its terminal currents again took 30.0 against 39.2 s and gave every
+      nominal figure to the last digit. In a mismatch run the kit draws each
+      device's mismatch in netlist order, so the detector's own devices got other
+      values (sample 1: -22.083 against -22.008 dBm), and the load's spread was that
+      of one section, not four. It was not kept.
+   4. ``function`` with trtol=10 ran exactly as before, because ngspice drops trtol to
+      1 in a deck with XSPICE devices. ``set xtrtol=7`` (or 2) lifted it: 47,669
+      against 60,076 time points, 10.0 against 15.8 minutes, but the worst gain moved
+      from 7.129 to 7.153 dB at tt and from 8.920 to 8.947 dB at ff_cold, and the
+      power from 54.181 to 54.146 mW, because the steps grow from about 4.4 to 5 ps.
+      It was not kept.
