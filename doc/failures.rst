@@ -565,4 +565,6 @@ Solver settings tried for the sign-off's run time
       against 60,076 time points, 10.0 against 15.8 minutes, but the worst gain moved
       from 7.129 to 7.153 dB at tt and from 8.920 to 8.947 dB at ff_cold, and the
       power from 54.181 to 54.146 mW, because the steps grow from about 4.4 to 5 ps.
-      It was not kept.
+      With xtrtol=7 and a 4.5 ps largest step it took 52,834 points and 11 % fewer
+      iterations, with 7.134 dB and 54.163 mW, and with 4 ps it stopped at 32.5 ns
+      with "timestep too small" at an idle CE. Neither was kept.
