@@ -267,13 +267,15 @@ changes seen in a trial deck").
      - The driver takes most of the 2 ns (cascode base at 90 % after 1.37 ns at tt and
        2.01 ns at ss_hot)
      - blocks switching
-     - open. Resizing took the base to 1.24 and 1.87 ns but slowed the whole circuit's
-       changes, so the earlier sizes stay. Each thick-oxide gate costs 0.1 to 0.25 ns,
-       so the way on is a thin-oxide logic path ahead of one level shift. The two
-       cascodes of a section never conduct together (``driver_overlap``, 0 at every
-       corner). Rows ``driver_base_delay`` and ``driver_switch_delay`` in
-       ``signoff/pending``
-     - ``driver`` at every corner (``overlap_ns`` added), ``switching``
+     - partly fixed. The request logic now sits in thin-oxide feet under one self-timed
+       level shift per output: the base reaches 90 % after 1.11 ns at tt and 1.66 ns at
+       ss_hot, the switch gates after 0.74 and 1.12 ns. The interlock reads the other
+       output's gate, and the two directions of a section are apart by 0.15 ns at
+       ff_cold to 0.24 ns at ss_cold (``dead_time_ns``), never conducting together
+       (``driver_overlap``, 0 at every corner). Every level-shift edge passes a cascode
+       with its gate at vddl, which carries at most 3.7 mA at ss_hot, so rows
+       ``driver_base_delay`` and ``driver_switch_delay`` stay in ``signoff/pending``
+     - ``driver`` at every corner (``overlap_ns``, ``dead_time_ns``), ``switching``
    * - N2
      - The idle direction's CE sits saturated and overshoots when it turns on (current to
        263 % over its final value, above 103 % for 1.27 ns at tt and 1.41 ns at ss_cold)
@@ -281,24 +283,32 @@ changes seen in a trial deck").
      - open. A charge-cancelling inverter in the section cut the time above 103 % to
        0.34 ns on the schematic but left the outputs 2 dB low for 3 ns in the whole
        circuit, and was not kept. Self-heating leaves a turned-on CE 6 to 9 % low for
-       about 5 ns in any case. Row ``section_turn_on`` in ``signoff/pending``
+       about 5 ns in any case. Once the kick's path through the lines was cured (N3),
+       this overshoot is what sets ``mode_switching`` at ff_cold: the first change,
+       OFF to DIV_DUAL, takes 2.62 ns and every other change 1.67 to 2.12 ns. Row
+       ``section_turn_on`` in ``signoff/pending``
      - ``section_step`` at every corner, ``switching``
    * - N3
      - The shared vbce dips 10 to 15 mV for about 3 ns after every edge
      - blocks switching
-     - partly fixed. The kick reached vbce mainly through CFT; a larger CFF and a second
-       vdd array cut the kick's share of the excursion, at the cost of 7 dB of ripple
-       correction (``ripple_tran`` -48.8 dBc at tt, -47.2 dBc worst, still met). Row
-       ``bias_excursion`` in ``signoff/pending`` (8.2 mV at ff_cold, 6.4 mV at tt)
-     - ``switching`` (``bias_excursion_mv``), ``ripple_tran``, ``bias``, ``startup``
+     - partly fixed. The kick reached vbce mainly through CFT, so CFF and CFT grew, at
+       the cost of 7 dB of ripple correction (``ripple_tran`` still met). The larger
+       share of the kick's effect did not pass vbce at all: the path lines sit at vdd,
+       and each section's C1 carries vdd's dip onto its CE base (11.9 mV at ff_cold
+       against under 3.4 mV on vbce). Six damped vdd arrays (292 pF) in place of two
+       took ``mode_switching`` from 4.22 to 2.62 ns at ff_cold and from 2.57 to 1.92 ns
+       at tt. vbce itself still moves 7.3 mV at ff_cold and 6.3 mV at tt after the first
+       change, where four CEs leave saturation. Row ``bias_excursion`` in
+       ``signoff/pending``
+     - ``switching`` (``bias_excursion_mv``), ``benches/trials/probe.sp`` with the kick
+       on one rail, ``ripple_tran``, ``bias``, ``startup``
    * - N4
      - vcas sags 85 to 110 mV at every base change and recovers in 20 ns
      - risks switching and the run time
-     - partly done. A 128 pF reservoir and a class-AB boost beside the pass device hold
-       the fall to 20.7 to 26.8 mV over the corners, and the ff_cold ``switching`` run
-       settles in 4.124 ns with 8.06 mV of excursion and runs to its end. vcas still
-       takes 13 to 20 ns to come back within 5 mV (``vcas_recovery_ns``), so the states
-       stay 30 ns
+     - partly fixed. A 128 pF reservoir and a class-AB boost beside the pass device
+       hold the fall to 20.5 to 26.6 mV over the corners (row ``vcas_sag`` met), and
+       ``switching`` runs to its end at every corner with it. vcas still takes 13 to
+       20 ns to come back within 5 mV (``vcas_recovery_ns``), so the states stay 30 ns
      - ``driver`` (``vcas_sag_v``, ``vcas_recovery_ns``), ``switching``
    * - N5
      - One path forward and the other reverse closes a loop through the supply package
@@ -315,7 +325,9 @@ changes seen in a trial deck").
      - The sign-off's runs add up to several CPU hours, over CI's 120 minutes on 2 cores
      - risks the CI limit
      - open. The shorter hold moved settle times by up to 1.7 ns while N4's tail stands,
-       and a merged detector load drew 1 to 5 % more current, so neither was taken. CI
-       prints the summed run time (``tools/run_time.py``), and the README gives each
-       bench's budget
+       and a merged detector load drew 1 to 5 % more current, so neither was taken. No
+       solver setting, step or tolerance kept every figure to its last digit, because
+       the 5 ps largest step sets nearly every time point (design failures, "Solver
+       settings tried for the sign-off's run time"). CI prints the summed run time
+       (``tools/run_time.py``), and the README gives each bench's budget
      - the summed run time in CI's log and the README

@@ -579,6 +579,35 @@ Mode switching with the redesigned blocks (attempts 8 to 13)
    mu at ff_cold from -18.76 to 2.12 and took ``model_agreement`` at ff_cold from 0.443
    to 0.241 dB, because both come from the loop through the supply package.
 
+The kick reaching the CE bases through the path lines (attempts 14 to 17)
+   The probe at ff_cold with path B held, so that its third edge is the kick alone, gave
+   +1.75 dB at 1.5 ns with the kick on both rails and +0.58 dB with the kick on vddl
+   alone (``kick_rail=0``). Without the kick on vdd the first change settled in
+   2.524 ns against 4.224 ns. A path line carries no DC current in the combiner states,
+   so it sits at vdd through its feed and follows the kick's 75 mV dip and its 31 mV
+   rebound. Each section's C1 (200 fF) against its 500 ohm base feed carries that onto
+   the active CE base, which moved 11.9 mV at 1.25 ns, while vbce moved less than
+   3.4 mV. The common line then rings through its feed by up to 220 mV.
+
+   14. The vcas reservoir returned to vdd instead of vss, so that the cascodes' Vcb holds
+       through the kick: the bump stayed (+1.85 dB), and vcas fell to 2.037 V at the
+       first change because the bases' charge now came through vdd. Not kept.
+   15. Four damped vdd arrays (194 pF, the damping resistor scaled to match 1 nH): the
+       probe's first change settled in 2.624 ns at ff_cold. ``switching`` gave 3.774 ns
+       at ff_cold (CMB_P2 to DIV_P3, the other changes 1.82 to 2.12 ns), and the tt run
+       stopped at 151.5 ns with "timestep too small" at the bias block's QC. Not kept.
+   16. Six arrays (292 pF, 1.85 ohm): ``switching`` gave 1.974 ns at tt (every change
+       1.62 to 1.97 ns) and 2.624 ns at ff_cold, where the first change's overshoot (N2)
+       is left and every other change takes 1.67 to 2.12 ns. Eight arrays gave 2.574 ns
+       at ff_cold, so six are kept (0.19 mm2 of MIM).
+   17. Six arrays with the rebuilt drivers and the vcas boost (above): ``switching``
+       gave 1.924 ns at tt, 2.624 at ff_cold, 2.124 at ss_hot and 2.224 at ss_cold. The
+       first change at ff_cold still overshoots as its idle CEs leave saturation (N2),
+       and at ss_cold the changes between DIV_P2 and DIV_P3 wait for the switch driver
+       (0.97 ns), so row ``mode_switching`` stays open. Attempt 16's six arrays with the
+       rebuilt drivers alone stopped the ss_cold run at 120 ns with "timestep too small"
+       at an idle CE, which the vcas boost's run did not.
+
 States held 12 ns in the switching bench
    With the states held 12 ns instead of 30 (attempt 9's design), the first change
    settled in 2.724 against 2.524 ns at tt and in 2.524 against 4.224 ns at ff_cold,
