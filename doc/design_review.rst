@@ -47,8 +47,8 @@ row says otherwise.
    * - R5
      - A 1.8 V cascode rail can't be buffered at 2.375 V
      - blocks switching
-     - vcas is regulated at vdd - 0.4 V by an sg13_hv_pmos pass loop, now with 128 pF
-       and a class-AB boost beside the pass device (L2 and N4 below); 2.13 V at tt and 1.96 V at ss_cold. At tt every active CE has 1.25 V of Vce and every
+     - vcas is regulated at vdd - 0.4 V by an sg13_hv_pmos pass loop, now with 64 pF
+       (L2 below); 2.13 V at tt and 1.96 V at ss_cold. At tt every active CE has 1.25 V of Vce and every
        active cascode 1.11 to 1.12 V, or 0.99 V on the common line in CMB_DUAL with its
        16 mA; an idle CE sits saturated at 6 mV and an off cascode holds the line's
        2.49 V with its base at 0 V, under the model's 5.1 V base-collector limit. In
@@ -267,14 +267,15 @@ changes seen in a trial deck").
      - The driver takes most of the 2 ns (cascode base at 90 % after 1.37 ns at tt and
        2.01 ns at ss_hot)
      - blocks switching
-     - partly fixed. The request logic now sits in thin-oxide feet under one self-timed
-       level shift per output: the base reaches 90 % after 1.11 ns at tt and 1.66 ns at
-       ss_hot, the switch gates after 0.74 and 1.12 ns. The interlock reads the other
-       output's gate, and the two directions of a section are apart by 0.15 ns at
-       ff_cold to 0.24 ns at ss_cold (``dead_time_ns``), never conducting together
-       (``driver_overlap``, 0 at every corner). Every level-shift edge passes a cascode
-       with its gate at vddl, which carries at most 3.7 mA at ss_hot, so rows
-       ``driver_base_delay`` and ``driver_switch_delay`` stay in ``signoff/pending``
+     - open. Drivers rebuilt with the request logic in thin-oxide feet under one
+       self-timed level shift per output reached the base in 1.11 ns at tt and 1.66 ns at
+       ss_hot, but stopped the whole circuit's ss_cold ``switching`` run, and beside the
+       vcas boost (N4) left the model bench without an operating point, so the earlier
+       drivers stay. Every level-shift edge passes a cascode with its gate at vddl, which
+       carries at most 3.7 mA at ss_hot. The two directions of a section are apart by
+       0.38 ns at tt (``dead_time_ns``) and never conduct together (``driver_overlap``, 0
+       at every corner). Rows ``driver_base_delay`` and ``driver_switch_delay`` in
+       ``signoff/pending``
      - ``driver`` at every corner (``overlap_ns``, ``dead_time_ns``), ``switching``
    * - N2
      - The idle direction's CE sits saturated and overshoots when it turns on (current to
@@ -296,8 +297,8 @@ changes seen in a trial deck").
        share of the kick's effect did not pass vbce at all: the path lines sit at vdd,
        and each section's C1 carries vdd's dip onto its CE base (11.9 mV at ff_cold
        against under 3.4 mV on vbce). Six damped vdd arrays (292 pF) in place of two
-       took ``mode_switching`` from 4.22 to 2.62 ns at ff_cold and from 2.57 to 1.92 ns
-       at tt. vbce itself still moves 7.3 mV at ff_cold and 6.3 mV at tt after the first
+       took ``mode_switching`` from 4.22 to 2.62 ns at ff_cold and from 2.57 to 1.97 ns
+       at tt. vbce itself still moves 7.4 mV at ff_cold and 6.3 mV at tt after the first
        change, where four CEs leave saturation. Row ``bias_excursion`` in
        ``signoff/pending``
      - ``switching`` (``bias_excursion_mv``), ``benches/trials/probe.sp`` with the kick
@@ -305,10 +306,11 @@ changes seen in a trial deck").
    * - N4
      - vcas sags 85 to 110 mV at every base change and recovers in 20 ns
      - risks switching and the run time
-     - partly fixed. A 128 pF reservoir and a class-AB boost beside the pass device
-       hold the fall to 20.5 to 26.6 mV over the corners (row ``vcas_sag`` met), and
-       ``switching`` runs to its end at every corner with it. vcas still takes 13 to
-       20 ns to come back within 5 mV (``vcas_recovery_ns``), so the states stay 30 ns
+     - open. A 128 pF reservoir with a class-AB boost beside the pass device held the fall
+       to 20.5 to 26.6 mV, but vcas still took 13 to 20 ns to recover, and beside the
+       rebuilt drivers the whole circuit found no operating point at ss_cold and ff_cold,
+       so the 64 pF reservoir stays. The states stay 30 ns. Row ``vcas_sag`` in
+       ``signoff/pending``
      - ``driver`` (``vcas_sag_v``, ``vcas_recovery_ns``), ``switching``
    * - N5
      - One path forward and the other reverse closes a loop through the supply package

@@ -506,7 +506,7 @@ Drivers rebuilt around one self-timed level shift per output
    9. The feet that act on a falling input taken from the first input inverter (6 um)
       instead of a third: 1.66 and 1.12 ns, the turn-off edges 0.08 ns faster. Kept.
 
-   The committed drivers give, from the bench with the extracted core:
+   The rebuilt drivers gave, from the bench with the extracted core:
 
    ========  ==========  ============  =======  ========
    corner    base (ns)   switch (ns)   overlap  vcas sag
@@ -537,6 +537,10 @@ Drivers rebuilt around one self-timed level shift per output
    held it within 30 mV below vddl at every corner, and the bias node would charge from
    under a microampere. The first transient with this bias did not switch, and it was
    not pursued. Rows ``driver_base_delay`` and ``driver_switch_delay`` stay open.
+   These drivers are not in the product: in the whole circuit they stopped a ``switching``
+   run at ss_cold, and beside the vcas boost below they left the model bench without an
+   operating point (attempt 17 of the mode switching attempts). The figures above are
+   from their own branch of the design and are kept as the record of the attempt.
 
 vbce moved by the kick through the feed-forward capacitor
    A bias trial (``benches/trials/kick_bias.sp``: the bias block, four section loads,
@@ -598,15 +602,18 @@ The kick reaching the CE bases through the path lines (attempts 14 to 17)
        stopped at 151.5 ns with "timestep too small" at the bias block's QC. Not kept.
    16. Six arrays (292 pF, 1.85 ohm): ``switching`` gave 1.974 ns at tt (every change
        1.62 to 1.97 ns) and 2.624 ns at ff_cold, where the first change's overshoot (N2)
-       is left and every other change takes 1.67 to 2.12 ns. Eight arrays gave 2.574 ns
-       at ff_cold, so six are kept (0.19 mm2 of MIM).
+       is left and every other change takes 1.67 to 2.12 ns, and 2.324 ns at ss_cold.
+       Eight arrays gave 2.574 ns at ff_cold, so six are kept (0.19 mm2 of MIM).
    17. Six arrays with the rebuilt drivers and the vcas boost (above): ``switching``
-       gave 1.924 ns at tt, 2.624 at ff_cold, 2.124 at ss_hot and 2.224 at ss_cold. The
-       first change at ff_cold still overshoots as its idle CEs leave saturation (N2),
-       and at ss_cold the changes between DIV_P2 and DIV_P3 wait for the switch driver
-       (0.97 ns), so row ``mode_switching`` stays open. Attempt 16's six arrays with the
-       rebuilt drivers alone stopped the ss_cold run at 120 ns with "timestep too small"
-       at an idle CE, which the vcas boost's run did not.
+       gave 1.924 ns at tt, 2.624 at ff_cold, 2.124 at ss_hot and 2.224 at ss_cold, but in
+       the clean-clone run the model bench's whole circuit found no operating point at
+       ss_cold and ff_cold (gmin and source stepping failed, then the transient operating
+       point stopped with "timestep too small"), which fails ``model_agreement``. The same
+       operating point converged in 8 s with the earlier bias block and in 13 s with the
+       earlier drivers. Six arrays with the rebuilt drivers alone stopped the ss_cold
+       ``switching`` run at 120 ns with "timestep too small" at an idle CE, and the vcas
+       boost was not run in the whole circuit without them. Neither block went into the
+       product, and the six arrays are kept with the earlier drivers and bias block.
 
 States held 12 ns in the switching bench
    With the states held 12 ns instead of 30 (attempt 9's design), the first change
@@ -685,7 +692,11 @@ vcas sag and its recovery (attempts 1 to 9)
    has 0.3 V between vdd and vcas and needs 0.2 to 0.3 V more on its gate for a
    milliampere, while a resistor-loaded pair moves the gate only 7 mV per mV, and the
    vcas loop now crosses over at 1.7 to 2.6 MHz. A fast recovery needs a gain of about
-   30 ahead of the PMOS or a charge source in each driver.
+   30 ahead of the PMOS or a charge source in each driver. The boost is not in the
+   product: beside the rebuilt drivers the whole circuit found no operating point at
+   ss_cold and ff_cold in the model bench (attempt 17 of the mode switching attempts),
+   and it was not run in the whole circuit with the earlier drivers, so row ``vcas_sag``
+   stays open.
 
 Solver settings tried for the sign-off's run time
    Every trial below ran at tt beside the other work on the machine, so its CPU

@@ -48,14 +48,13 @@ C {devices/lab_pin.sym} 180 800 0 0 {name=l22 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 830 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 800 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {100 uA through RLS} 330 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 960 0 0 {name=MN6 model=sg13_hv_nmos w=28u l=1u ng=14 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 960 0 0 {name=MN6 model=sg13_hv_nmos w=20u l=1u ng=10 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 220 930 0 1 {name=l25 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 180 960 0 0 {name=l26 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 990 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 960 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {280 uA floor on the vcas load. The boost's 80 uA
-idle comes out of MPASS, and the larger floor keeps
-MPASS, and so the pair's balance and vcas, as before} 330 930 0 0 0.2 0.2 {}
+T {200 uA floor on the vcas load keeps the pair
+near balance with the larger pass device} 330 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP0 model=sg13_hv_pmos w=50u l=1u ng=5 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l30 sig_type=std_logic lab=pbias}
@@ -174,14 +173,13 @@ C {devices/lab_pin.sym} 880 480 0 0 {name=l92 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 920 510 0 1 {name=l93 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 920 480 0 1 {name=l94 sig_type=std_logic lab=vdd}
 T {16 x ML1: about 2 mA at full slew, so the
-128 pF reservoir comes up in about 90 ns} 1030 450 0 0 0.2 0.2 {}
+larger reservoir still settles in 55 ns} 1030 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 1280 0 0 {name=CR1 model=cap_cmim w=146e-6 l=146e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 2300 1250 0 1 {name=l95 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 2300 1310 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {4 x 32 pF reservoir. Two sections' cascode bases
-take 3.1 pC (3.4 pC at ff_cold) within 1 ns, far faster
-than any loop here, so the reservoir alone sets the
-fall: 24 to 27 mV, against 48 to 54 mV with 64 pF} 2430 1250 0 0 0.2 0.2 {}
+T {2 x 32 pF reservoir: four cascode bases switching
+sag vcas by 50 mV; with 16 pF the sag was 0.17 V and
+held the gain 0.8 dB low for 10 ns after the change} 2430 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 1440 0 0 {name=CR2 model=cap_cmim w=146e-6 l=146e-6 spiceprefix=X m=1}
 C {devices/lab_pin.sym} 2300 1410 0 1 {name=l97 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 2300 1470 0 1 {name=l98 sig_type=std_logic lab=vss}
@@ -190,7 +188,7 @@ C {devices/lab_pin.sym} 920 610 0 1 {name=l301 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 640 0 0 {name=l302 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 670 0 1 {name=l303 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 920 640 0 1 {name=l304 sig_type=std_logic lab=vss}
-T {start-up: charges the 128 pF on vcas to about
+T {start-up: charges the 64 pF on vcas to about
 vdd - 1.1 V in a few ns at power-up, then sits off
 with 0.4 V of Vgs} 1030 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 800 0 0 {name=MSTARTC model=sg13_hv_nmos w=10u l=0.45u ng=2 spiceprefix=X m=1}
@@ -342,91 +340,3 @@ C {devices/lab_pin.sym} 1800 510 0 1 {name=l201 sig_type=std_logic lab=vss}
 T {3.1 ohm, eight times the emitter and ground
 metal of a drawn core (0.39 ohm, top level), so
 the pair keeps the CE's own degeneration} 1900 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 1600 0 0 {name=CR3 model=cap_cmim w=146e-6 l=146e-6 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 2300 1570 0 1 {name=l501 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 2300 1630 0 1 {name=l502 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2300 1760 0 0 {name=CR4 model=cap_cmim w=146e-6 l=146e-6 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 2300 1730 0 1 {name=l503 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 2300 1790 0 1 {name=l504 sig_type=std_logic lab=vss}
-T {vcas boost: a fast pair compares vcas with a quiet target and
-pulls the gate of MBOOST down through CC while vcas is low.
-The gate's resting level comes from the replica MREP} 4400 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 4400 0 0 0 {name=RT w=0.5e-6 l=31.2e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 4400 -30 0 1 {name=l505 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 4400 30 0 1 {name=l506 sig_type=std_logic lab=target}
-T {16k x 20 uA puts target within 12 mV of vcas at
-every corner, inside the pair's linear range} 4530 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4400 160 0 0 {name=MN7 model=sg13_hv_nmos w=2u l=1u ng=1 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 4420 130 0 1 {name=l507 sig_type=std_logic lab=target}
-C {devices/lab_pin.sym} 4380 160 0 0 {name=l508 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 4420 190 0 1 {name=l509 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 4420 160 0 1 {name=l510 sig_type=std_logic lab=vss}
-T {20 uA for RT, as MN3} 4530 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4400 320 0 0 {name=CT model=cap_cmim w=26e-6 l=26e-6 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 4400 290 0 1 {name=l511 sig_type=std_logic lab=target}
-C {devices/lab_pin.sym} 4400 350 0 1 {name=l512 sig_type=std_logic lab=vss}
-T {1 pF with RT, 16 ns: the target ignores 50 MHz supply
-ripple, so the boost holds vcas still against it} 4530 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 4400 480 0 0 {name=QB1 model=npn13G2 Nx=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4420 450 0 1 {name=l513 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 4380 480 0 0 {name=l514 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 4420 510 0 1 {name=l515 sig_type=std_logic lab=boost_tail}
-C {devices/lab_pin.sym} 4420 480 0 1 {name=l516 sig_type=std_logic lab=vss}
-T {boost pair on the full vcas swing, 114 uA each;
-both collectors stay within 1.3 V of their emitters} 4530 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 4400 640 0 0 {name=QB2 model=npn13G2 Nx=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4420 610 0 1 {name=l517 sig_type=std_logic lab=drive}
-C {devices/lab_pin.sym} 4380 640 0 0 {name=l518 sig_type=std_logic lab=target}
-C {devices/lab_pin.sym} 4420 670 0 1 {name=l519 sig_type=std_logic lab=boost_tail}
-C {devices/lab_pin.sym} 4420 640 0 1 {name=l520 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4400 800 0 0 {name=MN8 model=sg13_hv_nmos w=25u l=1u ng=5 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 4420 770 0 1 {name=l521 sig_type=std_logic lab=boost_tail}
-C {devices/lab_pin.sym} 4380 800 0 0 {name=l522 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 4420 830 0 1 {name=l523 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 4420 800 0 1 {name=l524 sig_type=std_logic lab=vss}
-T {228 uA tail} 4530 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4400 960 0 0 {name=RY w=0.5e-6 l=9.2e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 4400 930 0 1 {name=l525 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 4400 990 0 1 {name=l526 sig_type=std_logic lab=drive}
-T {4.7k: drive rests 0.5 V below vdd and moves 7 mV
-per mV of vcas, and QB2 saturates only for a fall
-of more than 40 mV} 4530 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4400 1120 0 0 {name=CC model=cap_cmim w=26e-6 l=26e-6 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 4400 1090 0 1 {name=l527 sig_type=std_logic lab=drive}
-C {devices/lab_pin.sym} 4400 1150 0 1 {name=l528 sig_type=std_logic lab=boost_gate}
-T {1 pF against the 0.35 pF of the MBOOST gate} 4530 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4400 1280 0 0 {name=RG w=0.5e-6 l=58.6e-6 model=rppd body=vss b=0 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 4400 1250 0 1 {name=l529 sig_type=std_logic lab=replica}
-C {devices/lab_pin.sym} 4400 1310 0 1 {name=l530 sig_type=std_logic lab=boost_gate}
-T {30k: 40 ns with CC, longer than a recovery, and only
-0.1 V across CC at power-up, so the gate settles early} 4530 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4400 1440 0 0 {name=MREP model=sg13_hv_pmos w=100u l=0.45u ng=20 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 4420 1410 0 1 {name=l531 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 4380 1440 0 0 {name=l532 sig_type=std_logic lab=replica}
-C {devices/lab_pin.sym} 4420 1470 0 1 {name=l533 sig_type=std_logic lab=replica}
-C {devices/lab_pin.sym} 4420 1440 0 1 {name=l534 sig_type=std_logic lab=vdd}
-T {1/4 of MBOOST at 20 uA, so MBOOST idles at 80 uA at
-every corner (79 to 82 uA)} 4530 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4400 1600 0 0 {name=MN11 model=sg13_hv_nmos w=2u l=1u ng=1 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 4420 1570 0 1 {name=l535 sig_type=std_logic lab=replica}
-C {devices/lab_pin.sym} 4380 1600 0 0 {name=l536 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 4420 1630 0 1 {name=l537 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 4420 1600 0 1 {name=l538 sig_type=std_logic lab=vss}
-T {20 uA into the replica} 4530 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4400 1760 0 0 {name=MBOOST model=sg13_hv_pmos w=400u l=0.45u ng=80 spiceprefix=X m=1}
-C {devices/lab_pin.sym} 4420 1730 0 1 {name=l539 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 4380 1760 0 0 {name=l540 sig_type=std_logic lab=boost_gate}
-C {devices/lab_pin.sym} 4420 1790 0 1 {name=l541 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 4420 1760 0 1 {name=l542 sig_type=std_logic lab=vdd}
-T {class-AB source beside MPASS: 80 uA at rest and up to
-0.2 mA within 2 ns of a 20 mV fall. Short and wide for
-the 0.3 V between vdd and vcas} 4530 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2120 2180 0 0 {name=CW17 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2120 2150 0 1 {name=l543 sig_type=std_logic lab=drive}
-C {devices/lab_pin.sym} 2120 2210 0 1 {name=l544 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2240 2180 0 0 {name=CW18 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2240 2150 0 1 {name=l545 sig_type=std_logic lab=boost_tail}
-C {devices/lab_pin.sym} 2240 2210 0 1 {name=l546 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2360 2180 0 0 {name=CW19 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2360 2150 0 1 {name=l547 sig_type=std_logic lab=replica}
-C {devices/lab_pin.sym} 2360 2210 0 1 {name=l548 sig_type=std_logic lab=vss}
