@@ -285,7 +285,7 @@ changes seen in a trial deck").
        0.34 ns on the schematic but left the outputs 2 dB low for 3 ns in the whole
        circuit, and was not kept. Self-heating leaves a turned-on CE 6 to 9 % low for
        about 5 ns in any case. Once the kick's path through the lines was cured (N3),
-       this overshoot is what sets ``mode_switching`` at ff_cold: the first change,
+       this overshoot would set ``mode_switching`` at ff_cold: the first change,
        OFF to DIV_DUAL, takes 2.62 ns and every other change 1.67 to 2.12 ns. Row
        ``section_turn_on`` in ``signoff/pending``
      - ``section_step`` at every corner, ``switching``
@@ -298,8 +298,8 @@ changes seen in a trial deck").
        and each section's C1 carries vdd's dip onto its CE base (11.9 mV at ff_cold
        against under 3.4 mV on vbce). Six damped vdd arrays (292 pF) in place of two
        took ``mode_switching`` from 4.22 to 2.62 ns at ff_cold and from 2.57 to 1.97 ns
-       at tt. vbce itself still moves 7.4 mV at ff_cold and 6.3 mV at tt after the first
-       change, where four CEs leave saturation. Row ``bias_excursion`` in
+       at tt, but stopped ``function`` at tt with "timestep too small", so the two arrays
+       stay until a whole run with six passes. Row ``bias_excursion`` in
        ``signoff/pending``
      - ``switching`` (``bias_excursion_mv``), ``benches/trials/probe.sp`` with the kick
        on one rail, ``ripple_tran``, ``bias``, ``startup``

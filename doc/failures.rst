@@ -613,7 +613,12 @@ The kick reaching the CE bases through the path lines (attempts 14 to 17)
        earlier drivers. Six arrays with the rebuilt drivers alone stopped the ss_cold
        ``switching`` run at 120 ns with "timestep too small" at an idle CE, and the vcas
        boost was not run in the whole circuit without them. Neither block went into the
-       product, and the six arrays are kept with the earlier drivers and bias block.
+       product.
+   18. Six arrays with the earlier drivers and bias block: in the clean-clone run
+       ``switching`` gave 1.974 ns at tt, 2.624 at ff_cold and 2.324 at ss_cold, and
+       vbce moved 7.37 mV at ff_cold, but ``function`` at tt stopped at 150 ns with
+       "timestep too small" at an idle CE, which fails ``power``, ``function_typical``
+       and ``function``. The two arrays are back until a whole run with six passes.
 
 States held 12 ns in the switching bench
    With the states held 12 ns instead of 30 (attempt 9's design), the first change

@@ -86,11 +86,11 @@ xdet p1 vdd vddl vbdet det_p det_n det_hi vss detector
 
 * Damped decoupling. The series resistors match the package's 1 nH against
 * the array, so a supply kick decays in one cycle instead of ringing.
-* vdd has six 180 um arrays (292 pF). The path lines sit at vdd, and each
-* section's C1 carries a vdd kick onto its CE base: with two arrays the
-* kick's 75 mV dip at ff_cold moved the gain 1.8 dB and set mode_switching.
-xdvdd vdd dvdd cap_cmim w=180e-6 l=180e-6 m=6
-xrvdd dvdd vss vss rppd w=69e-6 l=0.2e-6 b=0
+* vdd has two 180 um arrays (97 pF), because the logic's 20 mA kick first
+* meets the series resistor alone. One array let vdd dip 107 mV at ff_cold
+* and move vbce through the helper's CFT; two hold it to 78 mV.
+xdvdd vdd dvdd cap_cmim w=180e-6 l=180e-6 m=2
+xrvdd dvdd vss vss rppd w=40e-6 l=0.2e-6 b=0
 xdvddl vddl dvddl cap_cmim w=120e-6 l=120e-6
 xrvddl dvddl vss vss rppd w=10e-6 l=0.15e-6 b=0
 .ends dinsplit
