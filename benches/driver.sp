@@ -171,15 +171,15 @@ if reverse_active lt 1m
   echo "no active reverse current"
   quit 1
 end
-let both_on = (time gt 119n) * (forward_current gt 0.05 * forward_active) * (reverse_current gt 0.05 * reverse_active)
+let threshold_f = 0.05 * forward_active
+let threshold_r = 0.05 * reverse_active
+let both_on = (time gt 119n) * (forward_current gt threshold_f) * (reverse_current gt threshold_r)
 let both_on_time = integ(both_on)
 let overlap_ns = both_on_time[length(both_on_time) - 1] * 1e9
 
 * Dead time of the two direction changes: from the old direction's current falling
-* through 5 % to the new one's rising through 5 %. The interlock reads the other
-* output's gate, so this is the margin by which the outputs never conduct together.
-let threshold_f = 0.05 * forward_active
-let threshold_r = 0.05 * reverse_active
+* through 5 % to the new one's rising through 5 %, the margin by which the two
+* directions never conduct together.
 let forward_off = -1
 let reverse_on = -1
 let reverse_off = -1
