@@ -75,7 +75,8 @@ Pins
      - the sequencer's outputs; series switch of P2 and P3 on when high
    * - det_p, det_n
      - analog out
-     - 0.6 to 1.8 V over the corners, into 1 Mohm and 10 pF
+     - det_p 0.6 to 1.8 V over the corners. det_n falls below 0.6 V toward -10 dBm at P1 at
+       ss_cold, so a tester reads det_p - det_n. Into 1 Mohm and 10 pF
      - the tester; det_p - det_n rises with the power at P1
    * - det_hi
      - logic out
@@ -158,7 +159,7 @@ both cascodes of its sections off.
      - 1
 
 The two cascode drivers of a path are cross-gated, so the forward and reverse cascodes of a
-section are never on together, even when both inputs are high.
+section are never on together while vddl is up, even when both inputs are high.
 
 Electrical characteristics
 --------------------------
@@ -186,8 +187,10 @@ Either supply may come up first. The bias block starts from vdd and iref with no
 circuit of its own, because every current is mirrored from iref. The section current is
 within 2 % of its final value at most 50 ns after vdd and iref are up (row ``bias_ready``),
 in both power-up orders, and the benches of the whole circuit start their states 50 ns
-(``function``) and 60 ns (``switching``) after power-up. The cross-gated drivers keep both
-cascodes of a section off while vddl is still down.
+(``function``) and 60 ns (``switching``) after power-up. While vddl is down the cascode
+drivers' outputs are not defined. With vdd up first the reverse cascodes can be on, and both
+cascodes of a section can conduct together for several nanoseconds after vdd rises. Every
+control word is obeyed once vddl is up.
 
 Self-test
 ---------
@@ -200,10 +203,12 @@ pattern is high in CMB_DUAL and CMB_P2 only (``7'b0110000``), or in CMB_DUAL and
 the tone at P3 (``7'b1010000``). ``done`` rises after the last state, with ``pass`` high when
 the pattern matched. A part with a path 16 dB low fails the self-test through that path, and
 a part with a path stuck on fails the self-test through the other path, where every state
-reads high (``logic`` bench, with the model as the part). A path only 10 dB low still passes
-at tt, because P1 then sits at -22.5 dBm, above the model's trip level of -23.5 dBm. det_hi trips between -25 and -17 dBm at P1 over the
-corners (row ``detector_trip_level``), and the window between a good state (-16 dBm or more)
-and a bad one (-26 dBm or less) holds over 30 mismatch samples at tt and at ss_hot.
+reads high (``logic`` bench, with the model as the part). With the model as the part, a path
+only 10 dB low still passes at tt, because the model's trip level is -23.5 dBm. The
+transistors trip at -21.6 dBm there (row ``detector_trip_level``), so such a part fails its
+self-test. det_hi trips between -25 and -17 dBm at P1 over the corners (row
+``detector_trip_level``), and the window between a good state (-16 dBm or more) and a bad
+one (-26 dBm or less) holds over 30 mismatch samples at tt and at ss_hot.
 
 Curves
 ------

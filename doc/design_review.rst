@@ -333,3 +333,9 @@ changes seen in a trial deck").
        settings tried for the sign-off's run time"). CI prints the summed run time
        (``tools/run_time.py``), and the README gives each bench's budget
      - the summed run time in CI's log and the README
+   * - N7
+     - Three datasheet statements overstated the circuit: det_n's range, cascodes while
+       vddl is down, a path 10 dB low passing self-test
+     - documents only
+     - Reworded; no row is missed
+     - no bench reads det_n's range or holds vddl down
